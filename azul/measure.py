@@ -159,3 +159,125 @@ def trim_spans(thresholds):
     """Shift of code 15 above and code 0 below mid-scale (codes 7 and 8)."""
     middle = (thresholds[7] + thresholds[8]) / 2
     return [float(thresholds[15] - middle), float(middle - thresholds[0])]
+
+
+def root_sum_square(values):
+    return math.sqrt(sum(value * value for value in values))
+
+
+def read_noise_contributions(path):
+    """Integrated output noise of every device, as {device path: rms in V},
+    from an ngspice `print all` of the noise2 plot.
+
+    ngspice lists a device's total and then its parts under the same name
+    with a suffix (`.id`, `.1overf` on a MOSFET, `_thermal` on a resistor).
+    We keep the totals, and check that the parts add up to each total and
+    the totals to onoise_total, so that no line is lost or counted twice.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name or len(name.split()) != 1:
+            raise MeasureError(f"{path}:{number}: not a name = value line")
+        try:
+            rms = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {name} is not a number") from None
+        if not math.isfinite(rms) or rms < 0:
+            raise MeasureError(f"{path}:{number}: {name} is not a noise value")
+        if name in listed:
+            raise MeasureError(f"{path}:{number}: {name} is listed twice")
+        listed[name] = rms
+
+    if "onoise_total" not in listed:
+        raise MeasureError(f"{path}: no onoise_total")
+    total = listed.pop("onoise_total")
+    tolerance = 1e-9 * total
+
+    # output noise only, each name without its onoise_total prefix
+    names = {}
+    for name, rms in listed.items():
+        if name == "inoise_total" or name[:13] in ("inoise_total.", "inoise_total_"):
+            continue
+        prefix, device = name[:13], name[13:]
+        if prefix not in ("onoise_total.", "onoise_total_") or not device:
+            raise MeasureError(f"{path}: cannot parse {name}")
+        names[device] = rms
+
+    # device totals and their parts
+    totals = {}
+    parts = {}
+    for name, rms in names.items():
+        cut = max(name.rfind("."), name.rfind("_"))
+        stem = name[:cut] if cut > 0 else None
+        if stem in names:
+            parts.setdefault(stem, []).append(rms)
+        else:
+            totals[name] = rms
+    if not totals:
+        raise MeasureError(f"{path}: no device noise")
+    for name, values in parts.items():
+        if name not in totals:
+            raise MeasureError(f"{path}: cannot parse the parts of {name}")
+        if not math.isclose(root_sum_square(values), totals[name], rel_tol=1e-6, abs_tol=tolerance):
+            raise MeasureError(f"{path}: the parts of {name} do not add up to its total")
+    if not math.isclose(root_sum_square(totals.values()), total, rel_tol=1e-6):
+        raise MeasureError(f"{path}: the devices do not add up to onoise_total")
+
+    devices = {}
+    for name, rms in totals.items():
+        device = noise_device_path(name)
+        if device in devices:
+            raise MeasureError(f"{path}: two devices at {device}")
+        devices[device] = rms
+    return devices
+
+
+def noise_device_path(name):
+    """Instance path of a device that ngspice names with its kind first.
+
+    m.xchannel.xamp.xinput.msky130_fd_pr__nfet_01v8_lvt is at
+    xchannel.xamp.xinput.msky130_fd_pr__nfet_01v8_lvt, and a device at the
+    top level (rvbl) keeps its name.
+    """
+    if "." not in name:
+        return name
+    kind, _, device = name.partition(".")
+    if len(kind) != 1 or not kind.isalpha() or "" in device.split("."):
+        raise MeasureError(f"cannot parse the device name {name}")
+    return device
+
+
+def noise_group(device, groups, other):
+    """Name of the first group whose prefix begins the device path, else `other`."""
+    for name, prefix in groups:
+        if device.lower().startswith(prefix.lower()):
+            return name
+    return other
+
+
+def group_noise(devices, groups, other):
+    """rms of each group of devices, in V, in the order of `groups` and then `other`.
+
+    A listed group that no device falls into means that the instance names
+    have changed, so it is an error rather than a zero.
+    """
+    members = {name: [] for name, _ in groups}
+    members[other] = []
+    for device, rms in devices.items():
+        members[noise_group(device, groups, other)].append(rms)
+    empty = [name for name, _ in groups if not members[name]]
+    if empty:
+        raise MeasureError(f"no device in {', '.join(dict.fromkeys(empty))}")
+    return {name: root_sum_square(values) for name, values in members.items()}
+
+
+def largest_first(devices):
+    """(device, rms) pairs from the largest rms down, ties by name."""
+    return sorted(devices.items(), key=lambda item: (-item[1], item[0]))

@@ -9,10 +9,14 @@ Inoise in 0 dc 0 ac 1
 save v(xchannel.out) v(vdd)
 .include calibrate.control
 
-* output noise at the baseline
-noise v(xchannel.out) inoise dec 20 1k 10G
+* output noise at the baseline, with each device's share
+noise v(xchannel.out) inoise dec 20 1k 10G 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
+
+* noise2 holds every device's noise integrated over the same sweep
+setplot noise2
+print all > noise_contributions.txt
 
 tran 0.1n 2.1u 1.99u
 wrdata edge.txt v(xchannel.out)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures that the decks leave to Python, read from their run folder."""
 
+import csv
 import os
 import sys
 from pathlib import Path
@@ -8,6 +9,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azul import measure  # noqa: E402
+
+# noise groups at out, by instance path; the first prefix that matches wins
+NOISE_GROUPS = [
+    ("noise_ml_uv", "xchannel.xfeedback.xleak"),
+    ("noise_krummenacher_uv", "xchannel.xfeedback."),
+    ("noise_input_uv", "xchannel.xamp.xinput"),
+    ("noise_load_uv", "xchannel.xamp.xload"),
+    ("noise_cascode_bias_uv", "xchannel.xamp."),
+]
+OTHER_NOISE = "noise_other_uv"
 
 
 def run_folder():
@@ -36,9 +47,27 @@ def jitter(folder):
     start = read_value(folder / "levels.txt", "thit")
     noise = measure.integrated_rms(frequency, density)
     _, slope = measure.crossing(time, out, threshold, "rise", start)
+    jitter_ps = measure.jitter_ps(noise, slope)
+
+    devices = measure.read_noise_contributions(folder / "noise_contributions.txt")
+    groups = measure.group_noise(devices, NOISE_GROUPS, OTHER_NOISE)
+    write_device_noise(folder / "noise_devices.csv", devices)
+
     print(f"noise_uv = {noise * 1e6:.4g}")
+    print(f"noise_devices_uv = {measure.root_sum_square(devices.values()) * 1e6:.4g}")
+    for name, rms in groups.items():
+        print(f"{name} = {rms * 1e6:.4g}")
     print(f"slope_mv_ns = {slope * 1e-6:.4g}")
-    print(f"jitter_ps = {measure.jitter_ps(noise, slope):.4g}")
+    print(f"jitter_ps = {jitter_ps:.4g}")
+
+
+def write_device_noise(path, devices):
+    """Every device's rms noise at out in V, largest first."""
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["device", "group", "noise_v"])
+        for device, rms in measure.largest_first(devices):
+            writer.writerow([device, measure.noise_group(device, NOISE_GROUPS, OTHER_NOISE), f"{rms:.6e}"])
 
 
 def edges(folder):

@@ -9,7 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import post  # noqa: E402
 from azul import measure  # noqa: E402
 from azul.measure import MeasureError  # noqa: E402
 
@@ -207,6 +209,135 @@ def test_garbled_files(tmp_path, text):
         measure.read_columns(tmp_path / "edge.txt", 2)
 
 
+# noise contributions
+
+# device path, rms at out in uV and its group; each group adds up to a whole
+# number of uV, and the whole listing to 13 uV
+LISTED_DEVICES = [
+    ("xchannel.xfeedback.xleak_a", 7.2, "noise_ml_uv"),
+    ("xchannel.xfeedback.xleak_b", 5.4, "noise_ml_uv"),
+    ("xchannel.xfeedback.xpair_out", 2.0, "noise_krummenacher_uv"),
+    ("xchannel.xfeedback.xtail_1_a", 3.0, "noise_krummenacher_uv"),
+    ("xchannel.xfeedback.xref", 6.0, "noise_krummenacher_uv"),
+    ("xchannel.xamp.xinput", 3.0, "noise_input_uv"),
+    ("xchannel.xamp.xinput_b", 4.0, "noise_input_uv"),
+    ("xchannel.xamp.xload", 3.0, "noise_load_uv"),
+    ("xchannel.xamp.xcasn", 1.2, "noise_cascode_bias_uv"),
+    ("xchannel.xamp.xcasp", 1.6, "noise_cascode_bias_uv"),
+    ("xchannel.xdiscriminator.xload", 0.8, "noise_other_uv"),
+]
+GROUP_UV = {
+    "noise_ml_uv": 9.0,
+    "noise_krummenacher_uv": 7.0,
+    "noise_input_uv": 5.0,
+    "noise_load_uv": 3.0,
+    "noise_cascode_bias_uv": 2.0,
+    "noise_other_uv": 1.0,
+}
+MODEL = "msky130_fd_pr__nfet_01v8"
+
+
+def contribution_lines(devices=LISTED_DEVICES, total_uv=13.0):
+    """A noise2 listing as ngspice prints it, with input-referred lines."""
+    lines = [f"inoise_total = {4.1e-6:.10e}", f"onoise_total = {total_uv * 1e-6:.10e}"]
+    for path, rms_uv, _ in devices:
+        name = f"m.{path}.{MODEL}"
+        rms = rms_uv * 1e-6
+        lines.append(f"inoise_total.{name} = {rms / 80:.10e}")
+        lines.append(f"onoise_total.{name} = {rms:.10e}")
+        lines.append(f"onoise_total.{name}.1overf = {0.6 * rms:.10e}")
+        lines.append(f"onoise_total.{name}.id = {0.8 * rms:.10e}")
+        lines.append(f"onoise_total.{name}.rd = {0.0:.10e}")
+    # the bench resistor on vbl, 0.6 uV, which falls in no group
+    lines += [f"onoise_total_rvbl = {0.6e-6:.10e}", f"onoise_total_rvbl_1overf = {0.0:.10e}",
+              f"onoise_total_rvbl_thermal = {0.6e-6:.10e}"]
+    return lines
+
+
+def write_contributions(folder, lines):
+    path = folder / "noise_contributions.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_contributions_keep_each_device_total_under_its_path(tmp_path):
+    devices = measure.read_noise_contributions(write_contributions(tmp_path, contribution_lines()))
+    assert len(devices) == len(LISTED_DEVICES) + 1
+    assert devices[f"xchannel.xamp.xinput.{MODEL}"] == pytest.approx(3e-6, rel=1e-9)
+    assert devices[f"xchannel.xfeedback.xleak_a.{MODEL}"] == pytest.approx(7.2e-6, rel=1e-9)
+    assert devices["rvbl"] == pytest.approx(0.6e-6, rel=1e-9)
+
+
+def test_noise_groups_of_a_known_listing(tmp_path):
+    devices = measure.read_noise_contributions(write_contributions(tmp_path, contribution_lines()))
+    groups = measure.group_noise(devices, post.NOISE_GROUPS, post.OTHER_NOISE)
+    assert list(groups) == list(GROUP_UV)
+    for name, rms_uv in GROUP_UV.items():
+        assert groups[name] == pytest.approx(rms_uv * 1e-6, rel=1e-9), name
+
+
+def test_every_listed_device_falls_in_its_group():
+    for path, _, group in LISTED_DEVICES:
+        assert measure.noise_group(f"{path}.{MODEL}", post.NOISE_GROUPS, post.OTHER_NOISE) == group, path
+    assert measure.noise_group("rvbl", post.NOISE_GROUPS, post.OTHER_NOISE) == "noise_other_uv"
+
+
+def test_root_sum_square_of_a_known_listing(tmp_path):
+    devices = measure.read_noise_contributions(write_contributions(tmp_path, contribution_lines()))
+    assert measure.root_sum_square(devices.values()) == pytest.approx(13e-6, rel=1e-9)
+    assert measure.root_sum_square([3.0, 4.0]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_first_in_both_orders(order):
+    devices = dict(list({"a": 2e-6, "b": 5e-6, "c": 3e-6}.items())[::order])
+    assert measure.largest_first(devices) == [("b", 5e-6), ("c", 3e-6), ("a", 2e-6)]
+
+
+def test_missing_contributions(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_noise_contributions(tmp_path / "noise_contributions.txt")
+
+
+@pytest.mark.parametrize("damage", [
+    lambda lines: [],
+    lambda lines: ["", " "],
+    lambda lines: lines[:3] + [lines[3].replace(" = ", " ")] + lines[4:],
+    lambda lines: lines[:3] + [lines[3].split(" = ")[0] + " = high"] + lines[4:],
+    lambda lines: lines[:3] + [lines[3].split(" = ")[0] + " = nan"] + lines[4:],
+    lambda lines: lines[:3] + [lines[3].split(" = ")[0] + " = -1e-6"] + lines[4:],
+    lambda lines: lines + ["vnoise_total_rvbl = 1e-9"],
+    lambda lines: lines + ["onoise_totalrvbl = 1e-9"],
+    lambda lines: lines + [lines[3]],
+    lambda lines: [line for line in lines if not line.startswith("onoise_total =")],
+])
+def test_garbled_contributions(tmp_path, damage):
+    path = write_contributions(tmp_path, damage(contribution_lines()))
+    with pytest.raises(MeasureError):
+        measure.read_noise_contributions(path)
+
+
+def test_parts_that_do_not_add_up_are_refused(tmp_path):
+    lines = [line.replace(".id = 5.76", ".id = 11.52") for line in contribution_lines()]
+    assert lines != contribution_lines()
+    with pytest.raises(MeasureError):
+        measure.read_noise_contributions(write_contributions(tmp_path, lines))
+
+
+def test_a_lost_device_is_refused(tmp_path):
+    lines = contribution_lines(LISTED_DEVICES[1:])
+    with pytest.raises(MeasureError):
+        measure.read_noise_contributions(write_contributions(tmp_path, lines))
+
+
+def test_a_group_without_devices_is_refused(tmp_path):
+    devices = [device for device in LISTED_DEVICES if device[2] != "noise_load_uv"]
+    lines = contribution_lines(devices, total_uv=math.sqrt(13.0 ** 2 - 3.0 ** 2))
+    found = measure.read_noise_contributions(write_contributions(tmp_path, lines))
+    with pytest.raises(MeasureError):
+        measure.group_noise(found, post.NOISE_GROUPS, post.OTHER_NOISE)
+
+
 # the post script on a jitter run folder
 
 def jitter_folder(folder, slope=15e6, density=1e-7):
@@ -215,6 +346,7 @@ def jitter_folder(folder, slope=15e6, density=1e-7):
     time, value = ramp(slope, start=1.99e-6, stop=2.1e-6)
     write_wrdata(folder / "edge.txt", time, value - slope * 1.99e-6)
     (folder / "levels.txt").write_text("threshold = 0.42\nthit = 1.99e-6\n")
+    (folder / "noise_contributions.txt").write_text("\n".join(contribution_lines()) + "\n")
 
 
 def run_post(folder, bench):
@@ -229,6 +361,41 @@ def test_post_jitter_on_a_known_folder(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["jitter_ps"]) == pytest.approx(1e-4 / 15e6 * 1e12, rel=1e-3)
+
+
+def test_post_jitter_prints_the_noise_groups(tmp_path):
+    jitter_folder(tmp_path)
+    result = run_post(tmp_path, "jitter")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["noise_uv"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["noise_devices_uv"] == pytest.approx(13.0, rel=1e-3)
+    for name, rms_uv in GROUP_UV.items():
+        assert figures[name] == pytest.approx(rms_uv, rel=1e-3), name
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_post_jitter_lists_devices_largest_first_in_both_orders(tmp_path, order):
+    jitter_folder(tmp_path)
+    write_contributions(tmp_path, contribution_lines()[::order])
+    assert run_post(tmp_path, "jitter").returncode == 0
+    lines = (tmp_path / "noise_devices.csv").read_text().splitlines()
+    assert lines[0] == "device,group,noise_v"
+    rows = [line.split(",") for line in lines[1:]]
+    assert len(rows) == len(LISTED_DEVICES) + 1
+    assert [row[0] for row in rows[:3]] == [f"xchannel.xfeedback.{name}.{MODEL}" for name in ("xleak_a", "xref", "xleak_b")]
+    assert [float(row[2]) for row in rows[:3]] == pytest.approx([7.2e-6, 6e-6, 5.4e-6], rel=1e-6)
+    assert rows[-1] == ["rvbl", "noise_other_uv", "6.000000e-07"]
+    values = [float(row[2]) for row in rows]
+    assert values == sorted(values, reverse=True)
+
+
+def test_post_jitter_fails_without_its_contributions(tmp_path):
+    jitter_folder(tmp_path)
+    (tmp_path / "noise_contributions.txt").unlink()
+    result = run_post(tmp_path, "jitter")
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_post_jitter_fails_without_its_noise_file(tmp_path):
