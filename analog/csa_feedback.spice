@@ -3,12 +3,12 @@
 .subckt csa_feedback in out x xg vbl ibias_krum vdd vss
 
 * feedback capacitor, bottom plate on the driven output
-* one 2.4 um square plate, 13 fF at nominal
-Xcf in out sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+* one 2.09 um square plate, 10 fF at nominal
+Xcf in out sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 * Krummenacher pair
-* 15 um2 per side for 2.1 mV of pair offset, W/L 15 keeps it in weak inversion,
-* smaller than matching alone would ask, to keep the load on out down for speed
+* 15 um2 per side, about 2.2 mV of pair offset, W/L 15 in weak inversion. It is
+* the largest term of the dispersion, and out can carry the gate at 10 fF of Cf.
 * The wells go to vdd, not to the common source. Tied to the source, the gate
 * to well capacitance of the device on out kicks the common source during a
 * hit and the device on vbl dumps the extra charge back into in.
@@ -56,9 +56,11 @@ Xsink_d sink_3 ibias_krum vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as
 Xcap_x vss x vss vss sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * leakage sink
-* Four 0.5x20 um in series, W/L 1/160, keep its gm low so that a hit moves the
-* baseline little through x. Its noise stays near 2qI however long the stack.
-Xleak_a in xg leak_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* A short 1/1 top over three 0.5/20, W/L about 1/120. The low gm keeps the
+* baseline step after a hit small through x, and the short top device keeps
+* its own noise near that of one long device above a few MHz, where the
+* inner nodes of an all-long stack short the lower devices.
+Xleak_a in xg leak_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xleak_b leak_1 xg leak_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xleak_c leak_2 xg leak_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xleak_d leak_3 xg vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -5,31 +5,38 @@
 * bias
 * long diode for a quiet 0.5 uA reference
 Xrefdiode ibias_disc ibias_disc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrefsink pgate ibias_disc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5 uA unit in weak inversion
+* half width, so the p-side reference costs 0.25 uA
+Xrefsink pgate ibias_disc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.25 uA unit in weak inversion
 Xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tail, four units
+* tail, six units, 1.5 uA
 * At ss, -20 C and 1.62 V the tail is left with about 0.11 V, so the units stay in weak inversion where that still saturates them.
 Xtail1 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xtail2 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xtail3 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xtail4 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtail5 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtail6 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair
-* 25 um2 per side for 1.65 mV offset, n-well on the common source
-Xinput load_a out common common sky130_fd_pr__pfet_01v8 w=20 l=1.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xthreshold load_b vth common common sky130_fd_pr__pfet_01v8 w=20 l=1.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 15 um2 per side, about 2.1 mV of offset, wide and short for weak inversion,
+* where the gate carries about half the capacitance per area; n-well on the
+* common source
+Xinput load_a out common common sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+Xthreshold load_b vth common common sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * mirror load
-* 0.42/7 holds gm near 4.3 uS, so the 4.4 mV pair mismatch (the models add 55% at this width) is 1.1 mV at the input and load_a settles in about 11 ns
-Xdiode load_a load_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmirror load_b load_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.6/10 keeps the low gm of a long device with twice the area of 0.42/7, so
+* its mismatch is under 0.8 mV at the input, and load_a still settles in
+* about 15 ns, fast enough for a 1 fC hit
+Xdiode load_a load_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xmirror load_b load_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * second stage
 * W/L of 2 trips near 0.66 V, well below load_a, to shorten the swing on load_b. This costs about -0.9 mV of systematic offset.
 Xgain stage2 load_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one unit's W/L at half the length, about 0.9 uA on a light node
+* one unit's W/L at half the length, about 0.5 uA on a light node
 Xload stage2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * load_b clamps

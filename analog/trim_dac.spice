@@ -3,11 +3,11 @@
 .subckt trim_dac trim0 trim1 trim2 trim3 load_a load_b ibias_trim vdd vss
 
 * reference diode
-* The unit is ibias_trim over the 14 reference cells, 14.3 nA, for a
+* The unit is ibias_trim over the 17 reference cells, 11.8 nA, for a
 * 135 e- step. A code step moves one unit from one side of the discriminator
 * load to the other. Retune with REF_CELLS in the generator.
 * Every cell here and in the bits is the same stack of four 0.5/20 devices, W/L
-* 1/160 and 40 um2, for 0.15 V of overdrive at 14 nA.
+* 1/160 and 40 um2, for about 0.15 V of overdrive at the unit current.
 * W is 0.5 rather than 0.42 because the ss models reject a 0.42/20 device.
 Xref1_1 ibias_trim ibias_trim ref1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xref1_2 ref1_1 ibias_trim ref1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -65,6 +65,18 @@ Xref14_1 ibias_trim ibias_trim ref14_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad
 Xref14_2 ref14_1 ibias_trim ref14_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xref14_3 ref14_2 ibias_trim ref14_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xref14_4 ref14_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref15_1 ibias_trim ibias_trim ref15_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref15_2 ref15_1 ibias_trim ref15_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref15_3 ref15_2 ibias_trim ref15_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref15_4 ref15_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref16_1 ibias_trim ibias_trim ref16_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref16_2 ref16_1 ibias_trim ref16_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref16_3 ref16_2 ibias_trim ref16_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref16_4 ref16_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref17_1 ibias_trim ibias_trim ref17_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref17_2 ref17_1 ibias_trim ref17_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref17_3 ref17_2 ibias_trim ref17_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xref17_4 ref17_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * gate line wire estimate
 * The line carries about 9 pF of gate, so after power-up the currents take

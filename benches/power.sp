@@ -3,7 +3,12 @@
 .include channel_top.spice
 
 .control
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) v(xchannel.out)
+
+* threshold at its working level, because a vth far above the baseline
+* leaves the discriminator steered to one side and its load_b floor on
+.include calibrate.control
+
 tran 1n 2u
 meas tran supply_current avg i(vdd) from=1u to=2u
 meas tran supply find v(vdd) at=2u

@@ -4,7 +4,7 @@
 import sys
 
 out = sys.argv[1] if len(sys.argv) > 1 else "analog/trim_dac.spice"
-REF_CELLS = 14
+REF_CELLS = 17
 W, L, STACK = 0.5, 20, 4
 def mos(name, d, g, s, b, model, w, l):
     a = round(w * 0.29, 4); p = round(2 * (w + 0.29), 4)
@@ -18,11 +18,11 @@ o.append("")
 o.append(".subckt trim_dac trim0 trim1 trim2 trim3 load_a load_b ibias_trim vdd vss")
 o.append("")
 o.append("* reference diode")
-o.append(f"* The unit is ibias_trim over the {REF_CELLS} reference cells, 14.3 nA, for a")
+o.append(f"* The unit is ibias_trim over the {REF_CELLS} reference cells, {200 / REF_CELLS:.1f} nA, for a")
 o.append("* 135 e- step. A code step moves one unit from one side of the discriminator")
 o.append("* load to the other. Retune with REF_CELLS in the generator.")
 o.append("* Every cell here and in the bits is the same stack of four 0.5/20 devices, W/L")
-o.append("* 1/160 and 40 um2, for 0.15 V of overdrive at 14 nA.")
+o.append("* 1/160 and 40 um2, for about 0.15 V of overdrive at the unit current.")
 o.append("* W is 0.5 rather than 0.42 because the ss models reject a 0.42/20 device.")
 for k in range(1, REF_CELLS + 1):
     o += cell(f"ref{k}", "ibias_trim")
