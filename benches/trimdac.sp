@@ -7,41 +7,46 @@ save v(xchannel.out) v(hit) v(vdd)
 .include calibrate.control
 echo "gain = $gain" > trips.txt
 
-* coarse trips of the end codes, vth ramping 60 mV at 5 mV/us
-let low = $base - 0.03
-set low = "$&low"
-alterparam code = 0
-alterparam ramp_vth = 0.06
-alterparam lramp_vth = 12u
-reset
-alter vvth dc = $low
-tran 10n 14u
-meas tran ttrip when v(hit)=$supply/2 fall=1
-let coarse = $low + 0.06*(ttrip - 1e-6)/12e-6
-set coarse_first = "$&coarse"
-alterparam code = 15
-reset
-alter vvth dc = $low
-tran 10n 14u
-meas tran ttrip when v(hit)=$supply/2 fall=1
-let coarse = $low + 0.06*(ttrip - 1e-6)/12e-6
-set coarse_last = "$&coarse"
-
-* fine trips, 3 mV at 0.5 mV/us around the line through the end codes
-* The fast ramp alone leaves the discriminator's delay in each trip, and
-* that delay grows with the capacitance that a code switches onto load_b.
+* static trip of each code, by bisection of vth on the operating point
+* A vth ramp adds the discriminator's delay to each trip, and that delay
+* changes with the sink nodes that a code switches onto load_b, by up to
+* 0.2 mV at 0.5 mV/us. hit must then be at its rails 1 mV either side of the
+* trip, and a code where it is not leaves a line that is no number.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let start = $coarse_first + $code*($coarse_last - $coarse_first)/15 - 1.5e-3
-  set start = "$&start"
   alterparam code = $code
-  alterparam ramp_vth = 3m
-  alterparam lramp_vth = 6u
   reset
-  alter vvth dc = $start
-  tran 10n 8u
-  meas tran ttrip when v(hit)=$supply/2 fall=1
-  let vtrip = $start + 3e-3*(ttrip - 1e-6)/6e-6
-  echo "$code $&vtrip" >> trips.txt
+  let low = $base - 0.04
+  let high = $base + 0.04
+  set low = "$&low"
+  set high = "$&high"
+  repeat 13
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alter vvth dc = $middle
+    op
+    if v(hit) > $supply/2
+      set low = "$middle"
+    else
+      set high = "$middle"
+    end
+  end
+  let vtrip = ($low + $high)/2
+  let edge_low = vtrip - 1e-3
+  let edge_high = vtrip + 1e-3
+  set vtrip = "$&vtrip"
+  set edge_low = "$&edge_low"
+  set edge_high = "$&edge_high"
+  alter vvth dc = $edge_low
+  op
+  let hit_low = v(hit)
+  set hit_low = "$&hit_low"
+  alter vvth dc = $edge_high
+  op
+  if $hit_low > $supply*0.9 & v(hit) < $supply*0.1
+    echo "$code $vtrip" >> trips.txt
+  else
+    echo "$code no-trip" >> trips.txt
+  end
 end
 .endc
 .end
