@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the channel, with its cause and the fix. Figures are from the schematic at typical unless a corner is named, from `signoff sim signoff/azul.toml BENCH`.
+Each entry is a failure met while building the channel, with its cause and the fix. Figures are from the schematic at typical unless a corner is named, from `signoff sim signoff/azul.toml BENCH` or from side runs of the same netlist with one change, as named. The entries after the jitter attempts belong to the change that traded charge gain for a lighter `out` (Cf 10 fF).
 
 ## Load mirror gave a third of its current
 
@@ -53,7 +53,7 @@ The unit was first set at 7.1 nA on the reading that a code step moves two units
 
 ## Trim steps that followed the bit pattern
 
-With `vth` ramped at 5 mV/µs, steps that flip more bits came out larger (129 to 152 e-). The discriminator's delay grows with the capacitance that a code switches onto `load_b`, so a fast ramp adds a code-dependent error. The bench now finds each trip with a 0.5 mV/µs ramp around a line through the end codes.
+With `vth` ramped at 5 mV/µs, steps that flip more bits came out larger (129 to 152 e-). The discriminator's delay grows with the capacitance that a code switches onto `load_b`, so a fast ramp adds a code-dependent error. The bench then found each trip with a 0.5 mV/µs ramp around a line through the end codes, which later proved too fast as well (see below).
 
 ## Phase margin above 360 degrees
 
@@ -62,3 +62,37 @@ The first loop runs printed 449 degrees, because `cph` winds by whole turns thro
 ## .noise refused the hit source
 
 `.noise` needs an input source with an AC value, and the triangular hit source has none, so the first jitter run had no noise plot. The jitter deck adds a zero-current reference source with `ac 1` at `in`. An AC value on the hit source itself would also drive the loop decks' AC runs.
+
+## Discriminator pair heavier than planned
+
+The plan counted about 31 fF for a 15 µm² discriminator input device in weak inversion. A 30/0.5 µm device at 1.2 µA has 48.7 fF of gate at fast (operating point), because the overlap along 30 µm of gate edge is a large part of it. A 15/1 µm device of the same area has more (58 fF), since it sits nearer moderate inversion. With a 20/0.5 µm pair (10 µm², 32.5 fF) the slope at fast rose from 25.0 to 28.1 mV/ns, but a 30-sample DC mismatch run then gave 4.54 mV of threshold offset, about 294 e-. The pair is 30/0.5 µm again, and the smaller input device below pays for its load.
+
+## Input device too wide
+
+The 60 µm input device sat deep in weak inversion, so its width bought almost no gm. At fast and 17.7 µA, gm was 332 µS at 45 µm and 340 µS at 130 µm, while its gate grew from 28 to 74 fF on `in`. Side runs at fast with 39 load copies and both pairs at 10 µm² gave a slope at `vth` of 27.7 mV/ns at 80 µm, 30.7 at 60 µm, 33.5 at 45 µm, 36.6 at 30 µm and 38.9 at 20 µm. The input device is now 20 µm wide, and the CSA's phase margin stays near 80 degrees.
+
+## Power read with the threshold 0.3 V up
+
+The power bench left `vth` at its fixture default, 0.3 V above `vbl`. The discriminator then sat steered to one side, and the floor clamp on `load_b` conducted from `vdd`, so the bench read 39.1 µW for a channel that draws 37.4 µW at its working threshold. The bench now sets `vth` through the same calibration as the other benches.
+
+## Trim steps from a ramp
+
+After the discriminator tail went to 1.5 µA and its mirror to 0.6/10 µm, the ramped trip search gave one step of 118.6 e- (code 4 to 5) among steps of 132 to 136 e-. The static trips of the same codes, found by bisection on the operating point, step by 2.05 to 2.07 mV. On a 0.5 mV/µs ramp the discriminator trips 0.22 to 0.44 mV late, by an amount that depends on which sink nodes the code puts on `load_b`. The bench now finds each code's trip by bisection on the operating point and checks that `hit` sits at its rails 1 mV either side of it. The steps are 131.9 to 133.9 e-.
+
+## The dispersion's unexplained term
+
+The first circuit's dispersion was larger than its itemized terms by about 2.4 mV. Side runs found where it comes from. Each of 30 fixed-seed samples at typical was run at the operating point, with the threshold found by bisection, once with every device mismatched and once for each block alone (the other blocks' kit devices given a large `mult`, which removes only their mismatch). On the netlist with a 15 µm² Krummenacher pair and a 10 µm² discriminator pair the offsets were:
+
+| Source | σ over the 30 samples |
+|---|---|
+| Krummenacher loop | 3.18 mV |
+| of which the pair | 2.94 mV |
+| of which the tail and sink mirrors | 1.21 mV |
+| discriminator | 2.96 mV |
+| of which the pair | 2.74 mV |
+| of which the mirror load and second stage | 1.12 mV |
+| trim DAC at code 8 | 0.03 mV |
+| CSA amplifier and injector | none at `out` |
+| all devices at once | 4.54 mV |
+
+The blocks add to 4.35 mV in quadrature. The rest is the correlation of the two offsets within these 30 draws, not another source. The Krummenacher pair's 2.94 mV is also well above the 2.14 mV that the kit's mismatch coefficient (5.856 mV·µm for pfet_01v8) gives for 15 µm², so this seed set is an unfavourable one. The discriminator pair went back to 15 µm² and its mirror to 0.6/10 µm, and the `dispersion` bench gives 269 e- over the 30 samples.
