@@ -2,6 +2,7 @@
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+JOBS ?= 2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv typical test corners layout model datasheet trim_dac clean
@@ -28,7 +29,11 @@ test: venv
 trim_dac:
 	$(PYTHON) tools/make_trim_dac.py analog/trim_dac.spice
 
-corners layout model datasheet:
+# every bench at the three corners, the crossing corners, then doc/corners.md
+corners: venv
+	$(PYTHON) tools/make_corners.py --jobs $(JOBS)
+
+layout model datasheet:
 	@echo "make $@: not built yet"; exit 1
 
 clean:
