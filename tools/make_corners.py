@@ -147,19 +147,19 @@ def read_values(path):
         raise CornersError(f"{path}: the header is not {','.join(HEADER)}")
 
     values = []
-    for number, line in enumerate(lines[1:], 2):
+    for index, line in enumerate(lines[1:], 2):
         if len(line) != len(HEADER) or line[4] not in NETLISTS:
-            raise CornersError(f"{path}, line {number}: {','.join(line)} is not understood")
+            raise CornersError(f"{path}, line {index}: {','.join(line)} is not understood")
         try:
             value = float(line[2])
         except ValueError:
-            raise CornersError(f"{path}, line {number}: {line[2]} is not a number") from None
+            raise CornersError(f"{path}, line {index}: {line[2]} is not a number") from None
         values.append({"row": line[0], "where": line[1], "value": value, "unit": line[3], "netlist": NETLISTS[line[4]]})
     return values
 
 
 def read_table(path, abouts):
-    """Limit, status and worst place of each row, which the table names by its about text."""
+    """Limit, status and worst figure of each row, which the table names by its about text."""
     if not path.is_file():
         raise CornersError(f"no {path}")
     lines = path.read_text().splitlines()
@@ -174,7 +174,7 @@ def read_table(path, abouts):
         about = cells[0].replace(r"\|", "|")
         if about not in abouts:
             raise CornersError(f"{path}: a row that is not in the configuration, {about}")
-        table[abouts[about]] = (cells[1], cells[7], cells[4])
+        table[abouts[about]] = (cells[1], cells[7], f"{cells[2]} {cells[3]} at {cells[4]}")
     return table
 
 
@@ -258,7 +258,7 @@ def specified_section(config, runs, corners, misses):
                 sampled.append(tagged([entry], f"{number(entry['value'])}, {statistic} at {corner}"))
 
         if status.startswith("missed"):
-            misses.append(f"`{name}` ({run.label}) missed its limit ({limit}), worst at {worst}.")
+            misses.append(f"`{name}`, {worst} ({limit}), in `{run.out}`.")
         unit = found[0]["unit"] if found else row.get("unit", "")
         lines.append([f"`{name}`", points, limit, unit, *cells, "; ".join(sampled), status, f"`{run.out}`"])
     return table(header, lines)
@@ -279,7 +279,7 @@ def crossing_section(config, runs, corners, misses):
                 limit, status, worst = run.table.get(name, ("", "failed run" if run.failure else "not in the run's table", ""))
                 text, points = figures(found)
                 if status.startswith("missed"):
-                    misses.append(f"`{name}` at {corner} missed its limit ({limit}), worst at {worst}.")
+                    misses.append(f"`{name}`, {worst} ({limit}), in `{run.out}`.")
                 lines.append([corner, f"`{name}`", points, limit, tagged(found, text),
                               found[0]["unit"] if found else "", status, f"`{run.out}`"])
     return table(header, lines)
@@ -334,6 +334,8 @@ The crossing runs use `{CROSSINGS}`, which includes `{SPECIFIED}` and adds only 
 {crossing_table}
 
 ## Misses and failed runs
+
+A missed row is listed with its worst figure, as signoff gives it.
 
 {chr(10).join(f"- {line}" for line in misses) if misses else "No row missed its limit."}
 
