@@ -4,8 +4,11 @@ Design review
 The channel architecture was reviewed before any circuit work, by reading
 and hand calculation against the specification and the kit's model files.
 A second review of the same architecture followed the first circuits, and its
-cases (S1 to S3) were checked by simulation. Each finding is a case that broke
-or threatened a row, with the change it led to and the run that covers it.
+cases (S1 to S3) were checked by simulation. The first circuit missed the
+jitter row, and its review (J1 to J6) and the review of the change that
+followed (C1 to C4) were made from measured noise, capacitances and operating
+points. Each finding is a case that broke or threatened a row, with the change
+it led to and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +130,86 @@ or threatened a row, with the change it led to and the run that covers it.
        three rows at every corner on the extracted netlist, comes with the
        layout.
      - pending, not built yet
+   * - J1
+     - The Krummenacher network put 1.9 mV of noise on ``out`` at fast, not
+       the 0.8 mV budgeted as 2kT/Cf. ML and the pair's device on ``vbl``
+       each carry IK/2 with noise above shot noise, and the rms at ``out`` is
+       set by Cf whatever IK is. Jitter came out at 155 ps at fast.
+     - breaks a row
+     - Noise budgeted at 7 to 10 kT/Cf from measurement, and the row closed
+       by the slope at ``vth``. The jitter bench prints the noise of ML, the
+       rest of the Krummenacher network, the input device, the load and the
+       cascodes with their bias.
+     - ``jitter``, every corner, with its noise groups
+   * - J2
+     - The discriminator pair (20/1.25 µm, moderate inversion) put 104 fF of
+       gate on ``out`` and the Krummenacher pair 34 fF, so the slope at
+       ``vth`` was 15 mV/ns.
+     - breaks a row
+     - Cf of 10 fF, the discriminator pair 30/0.5 µm in weak inversion
+       (48.7 fF, more than the 31 fF planned because of its gate overlap),
+       and the input device cut from 60 to 20 µm, which gave more slope than
+       a lighter pair would. The slope at fast is now 31 mV/ns.
+     - ``jitter``, ``dispersion``, ``linearity`` at slow
+   * - J3
+     - ML as four 0.5/20 µm devices in series was 43 % of the noise at fast,
+       because above about 1 MHz the inner nodes short the lower devices.
+     - puts a row at risk
+     - ML is a 1/1 µm device over three 0.5/20 µm devices (see C4).
+     - ``jitter`` noise groups; ``opposite_edge``
+   * - J4
+     - The CSA load (low overdrive, 58 % of the input device's gm) gave 0.73
+       to 0.99 mV at fast.
+     - puts a row at risk
+     - None. The load stays a mirror of 1/1 µm copies, because a load of
+       higher overdrive costs the output headroom that 10 fC needs, and the
+       row is met without split bias. The load gives 0.79 mV at fast.
+     - ``jitter`` noise groups, ``linearity``
+   * - J5
+     - About 2.8 µA of bias overhead against a 40 µW row, while jitter is
+       paid for in input-device current.
+     - puts a row at risk
+     - The discriminator's p-side reference is 0.25 µA, its tail 1.5 µA and
+       its second stage 0.5 µA, and the CSA branch has 39 load copies,
+       about 17 µA at typical. The channel draws 37.4 µW.
+     - ``power``, ``jitter``
+   * - J6
+     - The trim unit was set in current, so the new gain would have moved
+       the steps in electrons.
+     - breaks a row
+     - The unit is ibias_trim over 17 reference cells (11.8 nA), for 132 to
+       134 e- steps at 97 mV/fC.
+     - ``trim_step``, ``trim_span``
+   * - C1
+     - The plan's jitter budget left out 0.8 mV of measured noise, which
+       gives 92 to 94 ps at the planned slope and about 102 ps once the drawn
+       core adds its wiring.
+     - breaks a row
+     - The slope is the target. With the 20 µm input device it is 31 mV/ns
+       at fast with 2.6 mV of noise, 83 ps, which leaves 17 % for the wiring.
+     - ``jitter``, every corner
+   * - C2
+     - At cap low a 10 fF plate is about 8.7 fF, so a 10 fC hit at ss,
+       -20 °C and 1.62 V swings further than the slow corner's.
+     - checked: holds
+     - The crossing run peaks at 1.45 V with 1.13 % INL, inside the 2 % row
+       but above the 1 % that the plan aimed for. Wider load copies (1.17 %)
+       and a wider PMOS cascode (1.23 %) made it worse, so the compression
+       comes from the cascodes leaving saturation near the peak, not from
+       the load's overdrive.
+     - ``linearity`` at slow; crossing runs in ``doc/corners.md``
+   * - C3
+     - A 3:1 Krummenacher pair doubles the tail-to-sink term of the offset
+       and puts the baseline 60 mV low at fast.
+     - breaks a row
+     - The pair stays balanced: a 60 nA tail and a 30 nA sink on ``x``.
+     - ``dispersion``, ``charge_gain``, ``linearity``
+   * - C4
+     - One 0.5/20 µm ML has 1.7 times the gm of the stack, so the baseline
+       steps further after a hit, and the injector's falling edge after a
+       10 fC test charge fired the discriminator 0.4 to 0.6 µs later.
+     - breaks a row
+     - ML is a short-top stack (0.28 µS), and the injector returns its plate
+       slowly, so the opposite charge comes back as a few nA inside the
+       CSA's linear range.
+     - own row ``opposite_edge``, every corner; ``channel_typical``
