@@ -103,6 +103,20 @@ def rising_edges(time, value, level):
     return [float(time[index]) for index in indices]
 
 
+def edges_at_and_after(times, rise, fall):
+    """Edges from `rise` up to `fall`, and edges from `fall` on.
+
+    Both counts are only meaningful when the pulse itself was seen, so an
+    edge before `rise` or a fall that is not after the rise is an error.
+    """
+    if not fall > rise:
+        raise MeasureError(f"fall at {fall:.4g} s is not after rise at {rise:.4g} s")
+    times = np.asarray(times, dtype=float)
+    if np.any(times < rise):
+        raise MeasureError(f"an edge at {times.min():.4g} s comes before the rise")
+    return int(np.sum(times < fall)), int(np.sum(times >= fall))
+
+
 def settle_time(time, value, final, tolerance, start):
     """Time after `start` from which `value` stays within `tolerance` of `final`.
 

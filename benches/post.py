@@ -50,6 +50,21 @@ def edges(folder):
     print(f"edges = {len(times)}")
 
 
+def opposite(folder):
+    time, hit = measure.read_columns(folder / "hit.txt", 2)
+    supply = read_value(folder / "levels.txt", "vdd")
+    rise = read_value(folder / "levels.txt", "rise")
+    fall = read_value(folder / "levels.txt", "fall")
+    times = measure.rising_edges(time, hit, supply / 2)
+    at_rise, after_fall = measure.edges_at_and_after(times, rise, fall)
+    for index, when in enumerate(times, 1):
+        print(f"edge{index}_ns = {when * 1e9:.4g}")
+    print(f"rise_edges = {at_rise}")
+    if at_rise != 1:
+        raise measure.MeasureError(f"{at_rise} edges at the rise, so the fall is not judged")
+    print(f"fall_edges = {after_fall}")
+
+
 def recovery(folder):
     time, out = measure.read_columns(folder / "out.txt", 2)
     base = read_value(folder / "levels.txt", "base")
@@ -87,6 +102,8 @@ def main(argv):
         jitter(folder)
     elif bench in ("typical", "channel"):
         edges(folder)
+    elif bench == "opposite":
+        opposite(folder)
     elif bench == "recovery":
         recovery(folder)
     elif bench == "startup":

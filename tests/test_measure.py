@@ -101,6 +101,25 @@ def test_a_falling_edge_is_not_counted():
     assert measure.rising_edges(time, value, 0.9) == []
 
 
+def test_edges_split_at_the_fall():
+    assert measure.edges_at_and_after([2.01e-6, 5.4e-6, 6.0e-6], 2e-6, 5e-6) == (1, 2)
+    assert measure.edges_at_and_after([2.01e-6], 2e-6, 5e-6) == (1, 0)
+
+
+def test_an_edge_at_the_fall_counts_after_it():
+    assert measure.edges_at_and_after([2.01e-6, 5e-6], 2e-6, 5e-6) == (1, 1)
+
+
+def test_an_edge_before_the_rise_is_refused():
+    with pytest.raises(MeasureError):
+        measure.edges_at_and_after([1.5e-6, 2.01e-6], 2e-6, 5e-6)
+
+
+def test_a_fall_before_the_rise_is_refused():
+    with pytest.raises(MeasureError):
+        measure.edges_at_and_after([5.4e-6], 5e-6, 2e-6)
+
+
 # settling
 
 def test_settle_time_of_an_exponential():
@@ -243,3 +262,47 @@ def test_post_jitter_fails_on_a_garbled_threshold(tmp_path):
     jitter_folder(tmp_path)
     (tmp_path / "levels.txt").write_text("threshold = high\nthit = 1.99e-6\n")
     assert run_post(tmp_path, "jitter").returncode != 0
+
+
+# the post script on an opposite-edge run folder
+
+def opposite_folder(folder, pulses, levels="vdd = 1.8\nrise = 2e-6\nfall = 5e-6\n"):
+    time = np.arange(1.5e-6, 13e-6, 1e-9)
+    hit = np.zeros_like(time)
+    for start in pulses:
+        hit[(time >= start) & (time < start + 50e-9)] = 1.8
+    write_wrdata(folder / "hit.txt", time, hit)
+    (folder / "levels.txt").write_text(levels)
+
+
+def figures_of(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
+def test_post_opposite_counts_a_false_edge_after_the_fall(tmp_path):
+    opposite_folder(tmp_path, [2.01e-6, 5.58e-6])
+    result = run_post(tmp_path, "opposite")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert figures["rise_edges"] == "1"
+    assert figures["fall_edges"] == "1"
+
+
+def test_post_opposite_with_a_clean_fall(tmp_path):
+    opposite_folder(tmp_path, [2.01e-6])
+    figures = figures_of(run_post(tmp_path, "opposite"))
+    assert (figures["rise_edges"], figures["fall_edges"]) == ("1", "0")
+
+
+def test_post_opposite_fails_when_the_test_charge_gives_no_edge(tmp_path):
+    opposite_folder(tmp_path, [])
+    result = run_post(tmp_path, "opposite")
+    assert result.returncode != 0
+    assert "fall_edges" not in result.stdout
+
+
+def test_post_opposite_fails_without_the_fall_time(tmp_path):
+    opposite_folder(tmp_path, [2.01e-6], levels="vdd = 1.8\nrise = 2e-6\n")
+    result = run_post(tmp_path, "opposite")
+    assert result.returncode != 0
+    assert "fall_edges" not in result.stdout
