@@ -6,7 +6,9 @@ Xamp in out ibias_csa vdd vss csa_amp
 Xfeedback in out x x vbl ibias_krum vdd vss csa_feedback
 Xdiscriminator out vth hit load_a load_b ibias_disc vdd vss discriminator
 Xtrim trim0 trim1 trim2 trim3 load_a load_b ibias_trim vdd vss trim_dac
-Xinjector inj vinj in vdd vss injector
+* The injector's slow plate return mirrors its ramp currents from the
+* Krummenacher bias, so the returned current tracks IK.
+Xinjector inj vinj in ibias_krum vdd vss injector
 
 * wire estimates between blocks
 Cwire_in in vss 5f
