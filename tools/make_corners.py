@@ -28,6 +28,7 @@ CROSSING_BENCHES = [
     "recovery",
     "channel",
     "typical",
+    "opposite",
     "trimdac",
 ]
 
@@ -270,15 +271,19 @@ def crossing_section(config, runs, corners, misses):
     for corner in corners:
         for bench in CROSSING_BENCHES:
             run = runs[(bench, corner)]
-            rows = [row["name"] for row in config.get("spec", []) if row["figure"].split(".")[0] == bench]
+            rows = [row for row in config.get("spec", []) if row["figure"].split(".")[0] == bench]
             if not rows:
                 lines.append([corner, f"bench `{bench}`", "", "", "", "", "failed run", f"`{run.out}`"])
                 continue
-            for name in rows:
+            for row in rows:
+                name = row["name"]
                 found = [entry for entry in run.values if entry["row"] == name]
                 limit, status, worst = run.table.get(name, ("", "failed run" if run.failure else "not in the run's table", ""))
                 text, points = figures(found)
-                if status.startswith("missed"):
+                # a row that the specification sets at fewer corners is shown, and is no miss here
+                if "corners" in row and corner not in row["corners"]:
+                    status = f"{status}; the row binds at {', '.join(row['corners'])} alone"
+                elif status.startswith("missed"):
                     misses.append(f"`{name}`, {worst} ({limit}), in `{run.out}`.")
                 lines.append([corner, f"`{name}`", points, limit, tagged(found, text),
                               found[0]["unit"] if found else "", status, f"`{run.out}`"])
@@ -327,7 +332,7 @@ Every bench of `{SPECIFIED}` is run once, and each row is simulated at the corne
 
 ## Crossing corners
 
-The crossing runs use `{CROSSINGS}`, which includes `{SPECIFIED}` and adds only the corners below. The rows, benches, cells and limits are therefore the locked ones, because signoff refuses a second row of the same name. Each block's shortest bench is run at one crossing corner at a time, so each status below belongs to one corner.
+The crossing runs use `{CROSSINGS}`, which includes `{SPECIFIED}` and adds only the corners below. The rows, benches, cells and limits are therefore the locked ones, because signoff refuses a second row of the same name. Each block's shortest bench is run at one crossing corner at a time, so each status below belongs to one corner. Rows that the specification sets at typical alone, such as the trim steps, which follow the charge gain, are run here too and shown with their status, but are not counted as misses.
 
 {corner_section(crossing_corners)}
 
