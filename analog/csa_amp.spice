@@ -10,7 +10,7 @@ Xinput drain_input in vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=
 Xcasn out vcn drain_input vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 16 um keeps its drain small on out and still saturates at 0.1 V
 Xcasp out vcp drain_load vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* load, 28 copies of the bias diode for 14 uA at 0.1 V saturation
+* load, 39 copies of the bias diode, about 17 uA at typical
 * Copies, not one wide device, because a 1 um pfet carries three times the
 * current per micron of a 24 um one at the same gate voltage.
 Xload_1 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,7 +59,7 @@ Xload_38 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 Xload_39 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load bias filter
-* The 28:1 mirror multiplies the noise of the reference, so the gate of the
+* The 39:1 mirror multiplies the noise of the reference, so the gate of the
 * load is fed through two long triode nfets (about 1 MOhm) onto 0.8 pF.
 Xfilter_ra vbp_raw vdd filter_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xfilter_rb filter_mid vdd vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

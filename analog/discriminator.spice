@@ -20,9 +20,8 @@ Xtail5 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20
 Xtail6 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair
-* 15 um2 per side, about 2.1 mV of offset, wide and short for weak inversion,
-* where the gate carries about half the capacitance per area; n-well on the
-* common source
+* 15 um2 per side, about 2.1 mV of offset, wide and short for weak inversion:
+* 49 fF of gate at fast, against 58 fF for 15/1; n-well on the common source
 Xinput load_a out common common sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 Xthreshold load_b vth common common sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 

@@ -209,7 +209,7 @@ it led to and the run that covers it.
        steps further after a hit, and the injector's falling edge after a
        10 fC test charge fired the discriminator 0.4 to 0.6 µs later.
      - breaks a row
-     - ML is a short-top stack (0.28 µS), and the injector returns its plate
+     - ML is a short-top stack, and the injector returns its plate
        slowly, so the opposite charge comes back as a few nA inside the
        CSA's linear range.
      - own row ``opposite_edge``, every corner; ``channel_typical``

@@ -96,3 +96,9 @@ The first circuit's dispersion was larger than its itemized terms by about 2.4 m
 | all devices at once | 4.54 mV |
 
 The blocks add to 4.35 mV in quadrature. The rest is the correlation of the two offsets within these 30 draws, not another source. The Krummenacher pair's 2.94 mV is also well above the 2.14 mV that the kit's mismatch coefficient (5.856 mV·µm for pfet_01v8) gives for 15 µm², so this seed set is an unfavourable one. The discriminator pair went back to 15 µm² and its mirror to 0.6/10 µm, and the `dispersion` bench gives 269 e- over the 30 samples.
+
+## The opposite edge fired at 10 fC
+
+With `vinj` = 1.0 V the channel gave a false edge after `inj` fell: 503 ns later at typical, 572 ns at slow and 383 ns at fast (`signoff sim signoff/azul.toml opposite`, schematic, first circuit). The falling edge closed the switch to `vinj` within nanoseconds, so the whole opposite charge reached `in` in one step. That is 10 fC nominal and 12.2 fC with the slow corner's MIM. At slow it drove `out` from 0.40 V down to 0.05 V and switched the Krummenacher pair fully, and the recovery overshot the baseline by 34 mV against a threshold 19 mV above it. Smaller steps were not safe either: at slow, 5 fC in one step still fired, and 3 fC peaked past the threshold without firing.
+
+The plate now returns slowly. The switch to `vinj` is an lvt follower whose gate is charged from 0 to `vdd` by a 30 nA source onto 40 fF of MIM. The plate follows at 0.5 to 0.85 V/µs, which returns 4.8 to 8.4 nA into `in` from slow to fast, well inside IK/2. The source is mirrored from `ibias_krum`, so it tracks IK, and the ratio of the two MIM capacitors holds the plate current over corners. A timer runs out 5.7 to 7.9 µs after `inj` falls, then holds the follower's gate at `vdd` and turns the bias off, so nothing is drawn at rest. The rising edge is unchanged, and the test charge is Cinj·vinj within 0.1 % at 0.2 and 1.0 V. The pfet of the old transmission gate is gone, because the follower reaches 1.0 V on its own at 1.62 V, ss and -20 °C. The cost is time: the plate settles to 0.1 % 3.6 µs after the fall at slow, so `inj` must stay low at least 4 µs before the next test charge. The own row `opposite_edge` holds this case at every corner.
