@@ -191,12 +191,13 @@ it led to and the run that covers it.
    * - C2
      - At cap low a 10 fF plate is about 8.7 fF, so a 10 fC hit at ss,
        -20 °C and 1.62 V swings further than the slow corner's.
-     - checked: holds
+     - puts a margin at risk
      - The crossing run peaks at 1.45 V with 1.13 % INL, inside the 2 % row
-       but above the 1 % that the plan aimed for. Wider load copies (1.17 %)
-       and a wider PMOS cascode (1.23 %) made it worse, so the compression
-       comes from the cascodes leaving saturation near the peak, not from
-       the load's overdrive.
+       but above the 1 % aimed for. Wider load copies (1.17 %) and a wider
+       PMOS cascode (1.23 %) made it worse. A higher ``vcp`` gave 0.63 %, but
+       starved the load at fast (jitter 94 ps), because one diode sets both
+       the ceiling and the load's saturation. Open until the cascode bias
+       follows the load's saturation voltage.
      - ``linearity`` at slow; crossing runs in ``doc/corners.md``
    * - C3
      - A 3:1 Krummenacher pair doubles the tail-to-sink term of the offset

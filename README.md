@@ -23,7 +23,7 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY13
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from `make corners JOBS=6` at commit 12612b1, whose runs are listed in `doc/corners.md`, at the corners typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The whole `signoff run signoff/azul.toml` of the test command gives the same figures. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
+All figures are from the schematic (no layout is drawn yet), from `make corners JOBS=6` at commit 12612b1, whose runs are listed in `doc/corners.md`, at the corners typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The whole `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit eb553ae, gave the same 48 figures and ended SIGNOFF OPEN, with only `model_agreement` failing. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ All figures are from the schematic (no layout is drawn yet), from `make corners 
 
 The jitter bench also prints where the noise at `out` comes from. At fast, of 2.61 mV in all, ML gives 1.67 mV, the rest of the Krummenacher network 1.25 mV, the input device 1.21 mV, the CSA load 0.79 mV and the cascodes with their bias 0.54 mV.
 
-`doc/corners.md` also holds the crossing corners (ss at -20 °C and ff at 70 °C, each at 1.62 V, with the passives crossed). Every row is met there but two. The 10 fC linearity at ss, -20 °C, 1.62 V with low passives is 1.13 %, inside the 2 % row, and the trim steps follow the charge gain, from 110 to 161 e-, while the specification sets them at typical alone. Jitter, gain and phase margin bind on the extracted core, which is not drawn yet, so they are met on the schematic only.
+`doc/corners.md` also holds the crossing corners (ss at -20 °C and ff at 70 °C, each at 1.62 V, with the passives crossed). Every row is met there but two. The 10 fC linearity at ss, -20 °C, 1.62 V with low passives is 1.13 %, inside the 2 % row but above the 1 % that we aim for, so it is listed in `signoff/pending`. The trim steps follow the charge gain, from 110 to 161 e-, while the specification sets them at typical alone. Jitter, gain and phase margin bind on the extracted core, which is not drawn yet, so they are met on the schematic only.
 
 What is still open is listed in `signoff/pending`, which the test command prints. The design failures met so far are in `doc/failures.md`, and the design review is in `doc/design_review.rst`.
 

@@ -102,3 +102,15 @@ The blocks add to 4.35 mV in quadrature. The rest is the correlation of the two 
 With `vinj` = 1.0 V the channel gave a false edge after `inj` fell: 503 ns later at typical, 572 ns at slow and 383 ns at fast (`signoff sim signoff/azul.toml opposite`, schematic, first circuit). The falling edge closed the switch to `vinj` within nanoseconds, so the whole opposite charge reached `in` in one step. That is 10 fC nominal and 12.2 fC with the slow corner's MIM. At slow it drove `out` from 0.40 V down to 0.05 V and switched the Krummenacher pair fully, and the recovery overshot the baseline by 34 mV against a threshold 19 mV above it. Smaller steps were not safe either: at slow, 5 fC in one step still fired, and 3 fC peaked past the threshold without firing.
 
 The plate now returns slowly. The switch to `vinj` is an lvt follower whose gate is charged from 0 to `vdd` by a 30 nA source onto 40 fF of MIM. The plate follows at 0.5 to 0.85 V/µs, which returns 4.8 to 8.4 nA into `in` from slow to fast, well inside IK/2. The source is mirrored from `ibias_krum`, so it tracks IK, and the ratio of the two MIM capacitors holds the plate current over corners. A timer runs out 5.7 to 7.9 µs after `inj` falls, then holds the follower's gate at `vdd` and turns the bias off, so nothing is drawn at rest. The rising edge is unchanged, and the test charge is Cinj·vinj within 0.1 % at 0.2 and 1.0 V. The pfet of the old transmission gate is gone, because the follower reaches 1.0 V on its own at 1.62 V, ss and -20 °C. The cost is time: the plate settles to 0.1 % 3.6 µs after the fall at slow, so `inj` must stay low at least 4 µs before the next test charge. The own row `opposite_edge` holds this case at every corner.
+
+## Linearity at the cold crossing with low passives
+
+At ss, -20 °C and 1.62 V with low passives, Cf is about 8.7 fF, and a 10 fC hit peaks at 1.45 V. The peak at 10 fC is then 14 % below ten times the 1 fC peak, and the INL is 1.13 % (`make corners`, crossing `slow_cold_low_passives`). That is inside the 2 % row, but above the 1 % that we aim for at the crossings. The compression comes from the PMOS cascode leaving saturation near the peak. Its gate `vcp` sets the ceiling, and the load copies below it already work at the edge of saturation at fast. Three side runs at that crossing, each from the netlist of the results table with one change:
+
+| Change | INL at the crossing | Other effect |
+|---|---|---|
+| PMOS cascode 24 µm wide, not 16 µm | 1.23 % | none measured |
+| load copies and their diode 1.4 µm wide, not 1 µm | 1.17 % | none measured |
+| `vcp` diode 0.42/4 µm, not 0.42/6 µm, which raises `vcp` | 0.63 % | the load leaves saturation at fast (0.085 V across it), the branch falls from 17.7 to 14.9 µA, and the side-run jitter estimate at fast rises from 82 to 94 ps |
+
+The third change with the wider load as well gave 0.65 %, and 90.5 ps in the same estimate at fast. Both the ceiling and the load's saturation are set by one diode, so a cascode bias that follows the load's saturation voltage over corners is needed to meet both. Until then the case stays as measured.
