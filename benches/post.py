@@ -70,24 +70,30 @@ def write_device_noise(path, devices):
             writer.writerow([device, measure.noise_group(device, NOISE_GROUPS, OTHER_NOISE), f"{rms:.6e}"])
 
 
-def edges(folder):
+def hit_edges(folder):
+    """Times of the rising edges of hit, at half the supply."""
     time, hit = measure.read_columns(folder / "hit.txt", 2)
     supply = read_value(folder / "levels.txt", "vdd")
-    times = measure.rising_edges(time, hit, supply / 2)
+    return measure.rising_edges(time, hit, supply / 2)
+
+
+def print_edge_times(times):
     for index, when in enumerate(times, 1):
         print(f"edge{index}_ns = {when * 1e9:.4g}")
+
+
+def edges(folder):
+    times = hit_edges(folder)
+    print_edge_times(times)
     print(f"edges = {len(times)}")
 
 
 def opposite(folder):
-    time, hit = measure.read_columns(folder / "hit.txt", 2)
-    supply = read_value(folder / "levels.txt", "vdd")
+    times = hit_edges(folder)
     rise = read_value(folder / "levels.txt", "rise")
     fall = read_value(folder / "levels.txt", "fall")
-    times = measure.rising_edges(time, hit, supply / 2)
     at_rise, after_fall = measure.edges_at_and_after(times, rise, fall)
-    for index, when in enumerate(times, 1):
-        print(f"edge{index}_ns = {when * 1e9:.4g}")
+    print_edge_times(times)
     print(f"rise_edges = {at_rise}")
     if at_rise != 1:
         raise measure.MeasureError(f"{at_rise} edges at the rise, so the fall is not judged")

@@ -9,8 +9,8 @@ echo "gain = $gain" > trips.txt
 
 * static trip of each code, by bisection of vth on the operating point
 * A vth ramp adds the discriminator's delay to each trip, and that delay
-* changes with the sink nodes that a code switches onto load_b, by up to
-* 0.2 mV at 0.5 mV/us. hit must then be at its rails 1 mV either side of the
+* changes with the sink nodes that a code switches onto load_b, by 0.2 mV
+* and more at 0.5 mV/us. hit must then be at its rails 1 mV either side of the
 * trip, and a code where it is not leaves a line that is no number.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
