@@ -3,6 +3,10 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 JOBS ?= 2
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_BLOCKS := csa_amp csa_feedback discriminator injector
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv typical test corners layout model datasheet trim_dac clean
@@ -33,7 +37,16 @@ trim_dac:
 corners: venv
 	$(PYTHON) tools/make_corners.py --jobs $(JOBS)
 
-layout model datasheet:
+# the drawn blocks, each from its own Magic script in its own run folder
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../$< > magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "make layout: $* was not written (build/layout/$*/magic.log)"; tail -20 build/layout/$*/magic.log; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

@@ -1,0 +1,146 @@
+# Helpers shared by the block scripts: kit devices placed by their own
+# generators, their contacts read back, and plain rectangles, vias and ports.
+# Lengths are in um; magscale 1 2 makes one internal unit 0.005 um.
+
+namespace eval draw {
+    variable dev
+    array set dev {}
+}
+
+# Read the first-metal contacts (viali) and FIXED_BBOX of a generated device
+# cell, from the .mag that Magic writes for it in the build folder.
+proc draw::read_cell {def} {
+    writeall force $def
+    set f [open $def.mag r]
+    set layer ""
+    set rects {}
+    set fbb {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer eq "viali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rects [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set fbb [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        }
+    }
+    close $f
+    return [list $rects $fbb]
+}
+
+# Place device TYPE (for example sky130_fd_pr__nfet_01v8) as instance NAME with
+# the lower left corner of its generator's bounding box (the centre line of
+# its guard ring) at X Y. ARGS are the generator's parameters; w is the width
+# of one finger. The terminals are then read with draw::sd, draw::gate and
+# draw::bbox.
+proc draw::device {type name x y args} {
+    variable dev
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    set def [instance list celldef]
+    lassign [read_cell $def] rects fbb
+    lassign $fbb bx1 by1 bx2 by2
+    set cx [expr {$x - $bx1}]
+    set cy [expr {$y - $by1}]
+    set p [dict create {*}$args]
+    set w [dict get $p w]
+    set cols {}
+    set tops {}
+    set bots {}
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set my [expr {($y1 + $y2) / 2.0}]
+        if {$y1 >= -$w/2.0 - 0.001 && $y2 <= $w/2.0 + 0.001} {
+            # a source or drain contact column
+            lappend cols [list [expr {$cx + ($x1 + $x2) / 2.0}] [expr {$cy + $y1}] [expr {$cy + $y2}]]
+        } elseif {abs($my) < $by2 - 0.2} {
+            # a gate contact, above or below the channel
+            set g [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
+            if {$my > 0} { lappend tops $g } else { lappend bots $g }
+        }
+        # the rest is the guard ring's contacts
+    }
+    set dev($name,cols) [lsort -real -index 0 $cols]
+    set dev($name,top) [lsort -real -index 0 $tops]
+    set dev($name,bot) [lsort -real -index 0 $bots]
+    set dev($name,bbox) [list [expr {$cx + $bx1}] [expr {$cy + $by1}] [expr {$cx + $bx2}] [expr {$cy + $by2}]]
+    set dev($name,center) [list $cx $cy]
+    set dev($name,w) $w
+}
+
+# centre x of source/drain column J (0 at the left) of device NAME
+proc draw::sd {name j} {
+    variable dev
+    return [lindex $dev($name,cols) $j 0]
+}
+# number of source/drain columns
+proc draw::ncols {name} {
+    variable dev
+    return [llength $dev($name,cols)]
+}
+# y range of the source/drain metal of NAME: {ylo yhi}
+proc draw::sdy {name} {
+    variable dev
+    lassign $dev($name,center) cx cy
+    set w $dev($name,w)
+    return [list [expr {$cy - $w/2.0}] [expr {$cy + $w/2.0}]]
+}
+# gate contact pads on SIDE (top or bot) of NAME: list of {x1 y1 x2 y2}
+proc draw::gate {name side} {
+    variable dev
+    return $dev($name,$side)
+}
+# bounding box of NAME's generator cell (the guard ring's centre line)
+proc draw::bbox {name} {
+    variable dev
+    return $dev($name,bbox)
+}
+proc draw::center {name} {
+    variable dev
+    return $dev($name,center)
+}
+
+# a rectangle of LAYER
+proc draw::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# a horizontal wire of LAYER from x1 to x2 centred on y, width W
+proc draw::hwire {layer x1 x2 y w} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}]
+}
+# a vertical wire of LAYER from y1 to y2 centred on x, width W
+proc draw::vwire {layer x y1 y2 w} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2
+}
+# a via of TYPE (mcon via1 via2 via3) centred on x y, its drawn square
+# plus the metal around it
+proc draw::via {type x y} {
+    switch $type {
+        mcon { set s 0.17; set lo li; set hi m1; set e 0.06 }
+        via1 { set s 0.26; set lo m1; set hi m2; set e 0.03 }
+        via2 { set s 0.28; set lo m2; set hi m3; set e 0.04 }
+        via3 { set s 0.32; set lo m3; set hi m4; set e 0.03 }
+    }
+    set h [expr {$s / 2.0}]
+    rect $lo [expr {$x - $h - $e}] [expr {$y - $h - $e}] [expr {$x + $h + $e}] [expr {$y + $h + $e}]
+    rect $hi [expr {$x - $h - $e}] [expr {$y - $h - $e}] [expr {$x + $h + $e}] [expr {$y + $h + $e}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+# a port: LAYER painted over the rectangle, labelled NAME and made a port
+proc draw::pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# write the block as ../CELL.gds, beside the block's own run folder
+proc draw::finish {cell} {
+    select top cell
+    gds write ../$cell.gds
+    quit -noprompt
+}
