@@ -65,9 +65,5 @@ Xleak_b leak_1 xg leak_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 Xleak_c leak_2 xg leak_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xleak_d leak_3 xg vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-Cwire_common common vss 2f
-Cwire_x x vss 2f
-Cwire_vbk vbk vss 1f
 
 .ends csa_feedback

@@ -7,25 +7,25 @@ namespace eval draw {
     array set dev {}
 }
 
-# Read the first-metal contacts (viali) and FIXED_BBOX of a generated device
-# cell, from the .mag that Magic writes for it in the build folder.
+# Read the contacts (viali, and a MIM's mimcapcontact and via3) and the
+# FIXED_BBOX of a generated device cell, from the .mag that Magic writes for
+# it in the build folder. Returns a dict of layer to rectangles, and fbb.
 proc draw::read_cell {def} {
     writeall force $def
     set f [open $def.mag r]
     set layer ""
-    set rects {}
-    set fbb {}
+    set found [dict create viali {} mimcapcontact {} via3 {} fbb {}]
     while {[gets $f line] >= 0} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer eq "viali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend rects [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        if {[dict exists $found $layer] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend found $layer [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
         }
         if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            set fbb [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+            dict set found fbb [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
         }
     }
     close $f
-    return [list $rects $fbb]
+    return $found
 }
 
 # Place device TYPE (for example sky130_fd_pr__nfet_01v8) as instance NAME with
@@ -39,27 +39,44 @@ proc draw::device {type name x y args} {
     magic::gencell sky130::$type $name {*}$args
     select cell $name
     set def [instance list celldef]
-    lassign [read_cell $def] rects fbb
-    lassign $fbb bx1 by1 bx2 by2
+    set found [read_cell $def]
+    lassign [dict get $found fbb] bx1 by1 bx2 by2
     set cx [expr {$x - $bx1}]
     set cy [expr {$y - $by1}]
     set p [dict create {*}$args]
     set w [dict get $p w]
+
+    # MIM plates: the top plate's contact, and the bottom plate's via3 column
+    set dev($name,plate_top) {}
+    set dev($name,plate_bottom) {}
+    foreach r [dict get $found mimcapcontact] {
+        lassign $r x1 y1 x2 y2
+        lappend dev($name,plate_top) [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
+    }
+    foreach r [dict get $found via3] {
+        lassign $r x1 y1 x2 y2
+        lappend dev($name,plate_bottom) [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
+    }
+
     set cols {}
     set tops {}
     set bots {}
-    foreach r $rects {
+    foreach r [dict get $found viali] {
         lassign $r x1 y1 x2 y2
+        set mx [expr {($x1 + $x2) / 2.0}]
         set my [expr {($y1 + $y2) / 2.0}]
+        if {$mx < $bx1 + 0.2 || $mx > $bx2 - 0.2 || $my < $by1 + 0.2 || $my > $by2 - 0.2} {
+            # the guard ring's contacts
+            continue
+        }
         if {$y1 >= -$w/2.0 - 0.001 && $y2 <= $w/2.0 + 0.001} {
             # a source or drain contact column
             lappend cols [list [expr {$cx + ($x1 + $x2) / 2.0}] [expr {$cy + $y1}] [expr {$cy + $y2}]]
-        } elseif {abs($my) < $by2 - 0.2} {
+        } else {
             # a gate contact, above or below the channel
             set g [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
             if {$my > 0} { lappend tops $g } else { lappend bots $g }
         }
-        # the rest is the guard ring's contacts
     }
     set dev($name,cols) [lsort -real -index 0 $cols]
     set dev($name,top) [lsort -real -index 0 $tops]
@@ -96,6 +113,11 @@ proc draw::bbox {name} {
     variable dev
     return $dev($name,bbox)
 }
+# a MIM's top plate contact and bottom plate via3 column: {x1 y1 x2 y2}
+proc draw::plate {name which} {
+    variable dev
+    return [lindex $dev($name,plate_$which) 0]
+}
 proc draw::center {name} {
     variable dev
     return $dev($name,center)
@@ -116,14 +138,25 @@ proc draw::vwire {layer x y1 y2 w} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2
 }
+# a Manhattan path of LAYER and width W through the points x1 y1 x2 y2 ...,
+# each segment carried half a width past its ends so that corners are whole
+proc draw::path {layer w args} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
 # a via of TYPE (mcon via1 via2 via3) centred on x y, its drawn square
 # plus the metal around it
 proc draw::via {type x y} {
     switch $type {
         mcon { set s 0.17; set lo li; set hi m1; set e 0.06 }
         via1 { set s 0.26; set lo m1; set hi m2; set e 0.03 }
-        via2 { set s 0.28; set lo m2; set hi m3; set e 0.04 }
-        via3 { set s 0.32; set lo m3; set hi m4; set e 0.03 }
+        via2 { set s 0.28; set lo m2; set hi m3; set e 0.085 }
+        via3 { set s 0.32; set lo m3; set hi m4; set e 0.06 }
     }
     set h [expr {$s / 2.0}]
     rect $lo [expr {$x - $h - $e}] [expr {$y - $h - $e}] [expr {$x + $h + $e}] [expr {$y + $h + $e}]
