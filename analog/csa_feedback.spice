@@ -3,8 +3,10 @@
 .subckt csa_feedback in out x xg vbl ibias_krum vdd vss
 
 * feedback capacitor, bottom plate on the driven output
-* one 2.09 um square plate, 10 fF at nominal
-Xcf in out sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+* The smallest plate, 2 um square, is 9.5 fF by the model. Drawn, the top
+* plate's fringe to the bottom plate adds 0.55 fF and the wiring from in to
+* out about 0.3 fF, so the extracted Cf is 10.4 fF.
+Xcf in out sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Krummenacher pair
 * 15 um2 per side, about 2.2 mV of pair offset, W/L 15 in weak inversion. It is

@@ -268,25 +268,72 @@ def noise_device_path(name):
     return device
 
 
-def noise_group(device, groups, other):
-    """Name of the first group whose prefix begins the device path, else `other`."""
-    for name, prefix in groups:
-        if device.lower().startswith(prefix.lower()):
+def read_gate_nets(path):
+    """Gate net of every MOSFET in the subcircuits of a netlist, as
+    {(subcircuit, instance): net}, all in lower case.
+
+    A schematic names its devices and an extracted netlist numbers them, so
+    a device is known by the net on its gate, which both keep.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    gates = {}
+    subcircuit = None
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            subcircuit = words[1]
+        elif words[0] == ".ends":
+            subcircuit = None
+        elif subcircuit and words[0].startswith("x"):
+            model = next((word for word in words[1:] if "=" not in word and "fet" in word), None)
+            if model and len(words) > 5 and words.index(model) == 5:
+                gates[(subcircuit, words[0])] = words[2]
+    if not gates:
+        raise MeasureError(f"{path}: no MOSFET in any subcircuit")
+    return gates
+
+
+def noise_group(device, groups, other, blocks, gates):
+    """Name of the first group that holds the device, else `other`.
+
+    A group is (name, block instance, gate nets), where None takes any gate;
+    `blocks` maps a block instance to its subcircuit, and `gates` is what
+    read_gate_nets gives. A device in a listed block whose gate is not known
+    is an error, because it would silently fall into the wrong group.
+    """
+    parts = device.lower().split(".")
+    if len(parts) < 4 or parts[0] != "xchannel" or parts[1] not in blocks:
+        return other
+    key = (blocks[parts[1]], parts[2])
+    if key not in gates:
+        raise MeasureError(f"{device}: no gate net for {key[1]} in {key[0]}")
+    for name, block, nets in groups:
+        if parts[1] == block and (nets is None or gates[key] in nets):
             return name
     return other
 
 
-def group_noise(devices, groups, other):
+def group_noise(devices, groups, other, blocks, gates):
     """rms of each group of devices, in V, in the order of `groups` and then `other`.
 
-    A listed group that no device falls into means that the instance names
-    have changed, so it is an error rather than a zero.
+    A listed group that no device falls into means that the devices or their
+    nets have changed, so it is an error rather than a zero.
     """
-    members = {name: [] for name, _ in groups}
+    members = {name: [] for name, _, _ in groups}
     members[other] = []
     for device, rms in devices.items():
-        members[noise_group(device, groups, other)].append(rms)
-    empty = [name for name, _ in groups if not members[name]]
+        members[noise_group(device, groups, other, blocks, gates)].append(rms)
+    empty = [name for name, _, _ in groups if not members[name]]
     if empty:
         raise MeasureError(f"no device in {', '.join(dict.fromkeys(empty))}")
     return {name: root_sum_square(values) for name, values in members.items()}

@@ -10,14 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azul import measure  # noqa: E402
 
-# noise groups at out, by instance path; the first prefix that matches wins
+# noise groups at out: block instance and the nets on the devices' gates,
+# None for any gate; the first group that holds a device wins
 NOISE_GROUPS = [
-    ("noise_ml_uv", "xchannel.xfeedback.xleak"),
-    ("noise_krummenacher_uv", "xchannel.xfeedback."),
-    ("noise_input_uv", "xchannel.xamp.xinput"),
-    ("noise_load_uv", "xchannel.xamp.xload"),
-    ("noise_cascode_bias_uv", "xchannel.xamp."),
+    ("noise_ml_uv", "xfeedback", {"xg"}),
+    ("noise_krummenacher_uv", "xfeedback", None),
+    ("noise_input_uv", "xamp", {"in"}),
+    ("noise_load_uv", "xamp", {"vbp"}),
+    ("noise_cascode_bias_uv", "xamp", None),
 ]
+NOISE_BLOCKS = {"xamp": "csa_amp", "xfeedback": "csa_feedback"}
 OTHER_NOISE = "noise_other_uv"
 
 
@@ -50,8 +52,9 @@ def jitter(folder):
     jitter_ps = measure.jitter_ps(noise, slope)
 
     devices = measure.read_noise_contributions(folder / "noise_contributions.txt")
-    groups = measure.group_noise(devices, NOISE_GROUPS, OTHER_NOISE)
-    write_device_noise(folder / "noise_devices.csv", devices)
+    gates = measure.read_gate_nets(folder / "cells.spice")
+    groups = measure.group_noise(devices, NOISE_GROUPS, OTHER_NOISE, NOISE_BLOCKS, gates)
+    write_device_noise(folder / "noise_devices.csv", devices, gates)
 
     print(f"noise_uv = {noise * 1e6:.4g}")
     print(f"noise_devices_uv = {measure.root_sum_square(devices.values()) * 1e6:.4g}")
@@ -61,13 +64,13 @@ def jitter(folder):
     print(f"jitter_ps = {jitter_ps:.4g}")
 
 
-def write_device_noise(path, devices):
+def write_device_noise(path, devices, gates):
     """Every device's rms noise at out in V, largest first."""
     with open(path, "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(["device", "group", "noise_v"])
         for device, rms in measure.largest_first(devices):
-            writer.writerow([device, measure.noise_group(device, NOISE_GROUPS, OTHER_NOISE), f"{rms:.6e}"])
+            writer.writerow([device, measure.noise_group(device, NOISE_GROUPS, OTHER_NOISE, NOISE_BLOCKS, gates), f"{rms:.6e}"])
 
 
 def hit_edges(folder):

@@ -95,8 +95,8 @@ draw::device $nfet Xcap_x 24.0 0 w 6 l 10 nf 2 guard 1 viagl 100 viagr 100
 # ML's short top device, beside in
 draw::device $nfet Xleak_a 47.6 43.0 w 1 l 1 nf 1 guard 1 viagl 100
 
-# Cf, 10 fF, bottom plate on out
-draw::device sky130_fd_pr__cap_mim_m3_1 Xcf 52.0 49.455 w 2.09 l 2.09
+# Cf, bottom plate on out
+draw::device sky130_fd_pr__cap_mim_m3_1 Xcf 52.0 48.055 w 2 l 2
 
 # ---- wiring ----
 
@@ -159,25 +159,26 @@ foreach name {Xtail_src_1_a Xtail_src_2_a} {
 }
 draw::vwire m3 $trunk_vbk [ymid Xtail_src_1_a] [ymid Xtail_diode_2_b] 0.3
 
+# pair buses, in at the bottom and common at the top
+# The x bus between them keeps common, which floats at high frequency, from
+# coupling in to out in series with Cf.
+set in_y 49.3
+set x_y 50.7
+set common_y 52.1
+
 # common: tail drains to the pair's sources
 set trunk_common 22.3
-set common_y 49.3
-foreach name {Xtail_1_b Xtail_2_b} {
-    up $name 1
-    draw::hwire m2 [col $name 1] $trunk_common [ymid $name] 0.3
-}
-draw::vwire m2 $trunk_common [ymid Xtail_1_b] [ymid Xtail_2_b] 0.3
-set first_source [col Xpair_out_1 0]
-set last_source [col Xpair_out_2 2]
-draw::hwire m2 $trunk_common $last_source $common_y 0.3
+up Xtail_1_b 1
+up Xtail_2_b 1
+draw::path m2 0.3 [col Xtail_1_b 1] [ymid Xtail_1_b] $trunk_common [ymid Xtail_1_b] \
+    $trunk_common $common_y [col Xpair_out_2 2] $common_y
+draw::hwire m2 [col Xtail_2_b 1] $trunk_common [ymid Xtail_2_b] 0.3
 foreach name {Xpair_out_1 Xpair_vbl_1 Xpair_vbl_2 Xpair_out_2} {
     draw::via via1 [col $name 0] $common_y
     draw::via via1 [col $name 2] $common_y
 }
 
 # pair drains: MA onto x, MB onto in
-set in_y 50.7
-set x_y 52.1
 foreach name {Xpair_out_1 Xpair_out_2} { draw::via via1 [col $name 1] $x_y }
 foreach name {Xpair_vbl_1 Xpair_vbl_2} { draw::via via1 [col $name 1] $in_y }
 

@@ -230,20 +230,20 @@ def test_garbled_files(tmp_path, text):
 
 # noise contributions
 
-# device path, rms at out in uV and its group; each group adds up to a whole
-# number of uV, and the whole listing to 13 uV
+# device path, rms at out in uV, its group and its gate net; each group adds
+# up to a whole number of uV, and the whole listing to 13 uV
 LISTED_DEVICES = [
-    ("xchannel.xfeedback.xleak_a", 7.2, "noise_ml_uv"),
-    ("xchannel.xfeedback.xleak_b", 5.4, "noise_ml_uv"),
-    ("xchannel.xfeedback.xpair_out", 2.0, "noise_krummenacher_uv"),
-    ("xchannel.xfeedback.xtail_1_a", 3.0, "noise_krummenacher_uv"),
-    ("xchannel.xfeedback.xref", 6.0, "noise_krummenacher_uv"),
-    ("xchannel.xamp.xinput", 3.0, "noise_input_uv"),
-    ("xchannel.xamp.xinput_b", 4.0, "noise_input_uv"),
-    ("xchannel.xamp.xload", 3.0, "noise_load_uv"),
-    ("xchannel.xamp.xcasn", 1.2, "noise_cascode_bias_uv"),
-    ("xchannel.xamp.xcasp", 1.6, "noise_cascode_bias_uv"),
-    ("xchannel.xdiscriminator.xload", 0.8, "noise_other_uv"),
+    ("xchannel.xfeedback.xleak_a", 7.2, "noise_ml_uv", "xg"),
+    ("xchannel.xfeedback.xleak_b", 5.4, "noise_ml_uv", "xg"),
+    ("xchannel.xfeedback.xpair_out", 2.0, "noise_krummenacher_uv", "out"),
+    ("xchannel.xfeedback.xtail_1_a", 3.0, "noise_krummenacher_uv", "vbk"),
+    ("xchannel.xfeedback.xref", 6.0, "noise_krummenacher_uv", "ibias_krum"),
+    ("xchannel.xamp.xinput", 3.0, "noise_input_uv", "in"),
+    ("xchannel.xamp.x7", 4.0, "noise_input_uv", "in"),
+    ("xchannel.xamp.xload", 3.0, "noise_load_uv", "vbp"),
+    ("xchannel.xamp.xcasn", 1.2, "noise_cascode_bias_uv", "vcn"),
+    ("xchannel.xamp.xcasp", 1.6, "noise_cascode_bias_uv", "vcp"),
+    ("xchannel.xdiscriminator.xload", 0.8, "noise_other_uv", "pgate"),
 ]
 GROUP_UV = {
     "noise_ml_uv": 9.0,
@@ -259,7 +259,7 @@ MODEL = "msky130_fd_pr__nfet_01v8"
 def contribution_lines(devices=LISTED_DEVICES, total_uv=13.0):
     """A noise2 listing as ngspice prints it, with input-referred lines."""
     lines = [f"inoise_total = {4.1e-6:.10e}", f"onoise_total = {total_uv * 1e-6:.10e}"]
-    for path, rms_uv, _ in devices:
+    for path, rms_uv, _, _ in devices:
         name = f"m.{path}.{MODEL}"
         rms = rms_uv * 1e-6
         lines.append(f"inoise_total.{name} = {rms / 80:.10e}")
@@ -279,6 +279,33 @@ def write_contributions(folder, lines):
     return path
 
 
+def cells_text(devices=LISTED_DEVICES):
+    """The blocks of the listing as a netlist, one MOSFET for each device, with
+    an extracted netlist's numbered name where the listing has one."""
+    blocks = {"xamp": "csa_amp", "xfeedback": "csa_feedback", "xdiscriminator": "discriminator"}
+    lines = []
+    for instance, subcircuit in blocks.items():
+        lines.append(f".subckt {subcircuit} in out vdd vss")
+        for path, _, _, gate in devices:
+            _, block, device = path.split(".")
+            if block == instance:
+                lines.append(f"{device.upper()} drain {gate} source vss sky130_fd_pr__nfet_01v8")
+                lines.append("+ w=1 l=1")
+        lines.append(f"X{instance}_cf in out sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+        lines.append(f".ends {subcircuit}")
+    return "\n".join(lines) + "\n"
+
+
+def gate_nets(folder, devices=LISTED_DEVICES):
+    path = folder / "cells.spice"
+    path.write_text(cells_text(devices))
+    return measure.read_gate_nets(path)
+
+
+def group(device, gates):
+    return measure.noise_group(device, post.NOISE_GROUPS, post.OTHER_NOISE, post.NOISE_BLOCKS, gates)
+
+
 def test_contributions_keep_each_device_total_under_its_path(tmp_path):
     devices = measure.read_noise_contributions(write_contributions(tmp_path, contribution_lines()))
     assert len(devices) == len(LISTED_DEVICES) + 1
@@ -289,16 +316,44 @@ def test_contributions_keep_each_device_total_under_its_path(tmp_path):
 
 def test_noise_groups_of_a_known_listing(tmp_path):
     devices = measure.read_noise_contributions(write_contributions(tmp_path, contribution_lines()))
-    groups = measure.group_noise(devices, post.NOISE_GROUPS, post.OTHER_NOISE)
+    groups = measure.group_noise(devices, post.NOISE_GROUPS, post.OTHER_NOISE, post.NOISE_BLOCKS,
+                                 gate_nets(tmp_path))
     assert list(groups) == list(GROUP_UV)
     for name, rms_uv in GROUP_UV.items():
         assert groups[name] == pytest.approx(rms_uv * 1e-6, rel=1e-9), name
 
 
-def test_every_listed_device_falls_in_its_group():
-    for path, _, group in LISTED_DEVICES:
-        assert measure.noise_group(f"{path}.{MODEL}", post.NOISE_GROUPS, post.OTHER_NOISE) == group, path
-    assert measure.noise_group("rvbl", post.NOISE_GROUPS, post.OTHER_NOISE) == "noise_other_uv"
+def test_every_listed_device_falls_in_its_group(tmp_path):
+    gates = gate_nets(tmp_path)
+    for path, _, name, _ in LISTED_DEVICES:
+        assert group(f"{path}.{MODEL}", gates) == name, path
+    assert group("rvbl", gates) == "noise_other_uv"
+
+
+def test_gate_nets_of_named_and_numbered_devices(tmp_path):
+    gates = gate_nets(tmp_path)
+    assert gates[("csa_amp", "xinput")] == "in"
+    assert gates[("csa_amp", "x7")] == "in"
+    assert gates[("csa_feedback", "xleak_b")] == "xg"
+    assert ("csa_feedback", "xxfeedback_cf") not in gates
+
+
+def test_a_device_whose_gate_is_unknown_is_refused(tmp_path):
+    gates = gate_nets(tmp_path, [device for device in LISTED_DEVICES if device[0] != "xchannel.xamp.xload"])
+    with pytest.raises(MeasureError):
+        group(f"xchannel.xamp.xload.{MODEL}", gates)
+
+
+@pytest.mark.parametrize("text", ["", "* nothing\n", ".subckt csa_amp in out\n.ends csa_amp\n"])
+def test_gate_nets_of_a_netlist_without_devices(tmp_path, text):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_gate_nets(tmp_path / "cells.spice")
+
+
+def test_missing_gate_nets(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_gate_nets(tmp_path / "cells.spice")
 
 
 def test_root_sum_square_of_a_known_listing(tmp_path):
@@ -354,7 +409,8 @@ def test_a_group_without_devices_is_refused(tmp_path):
     lines = contribution_lines(devices, total_uv=math.sqrt(13.0 ** 2 - 3.0 ** 2))
     found = measure.read_noise_contributions(write_contributions(tmp_path, lines))
     with pytest.raises(MeasureError):
-        measure.group_noise(found, post.NOISE_GROUPS, post.OTHER_NOISE)
+        measure.group_noise(found, post.NOISE_GROUPS, post.OTHER_NOISE, post.NOISE_BLOCKS,
+                            gate_nets(tmp_path, devices))
 
 
 # the post script on a jitter run folder
@@ -366,6 +422,7 @@ def jitter_folder(folder, slope=15e6, density=1e-7):
     write_wrdata(folder / "edge.txt", time, value - slope * 1.99e-6)
     (folder / "levels.txt").write_text("threshold = 0.42\nthit = 1.99e-6\n")
     (folder / "noise_contributions.txt").write_text("\n".join(contribution_lines()) + "\n")
+    (folder / "cells.spice").write_text(cells_text())
 
 
 def run_post(folder, bench):
@@ -407,6 +464,14 @@ def test_post_jitter_lists_devices_largest_first_in_both_orders(tmp_path, order)
     assert rows[-1] == ["rvbl", "noise_other_uv", "6.000000e-07"]
     values = [float(row[2]) for row in rows]
     assert values == sorted(values, reverse=True)
+
+
+def test_post_jitter_fails_without_its_netlist(tmp_path):
+    jitter_folder(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    result = run_post(tmp_path, "jitter")
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_post_jitter_fails_without_its_contributions(tmp_path):
