@@ -6,10 +6,11 @@ JOBS ?= 2
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_BLOCKS := csa_amp csa_feedback discriminator injector
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv typical test corners layout model datasheet trim_dac clean
+.PHONY: all venv typical test corners layout pictures model datasheet trim_dac clean
 
 all: typical
 
@@ -24,10 +25,13 @@ $(VENV)/done: requirements.txt
 typical: venv
 	signoff sim signoff/azul.toml typical --corner typical
 
-# measurement tests, then every row at every corner
-test: venv
+# measurement tests, each drawn block's own checks, then every row at every corner
+test: venv layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/azul.toml; status=$$?; \
+	status=0; \
+	for config in $(LAYOUT_BLOCKS:%=signoff/%.toml) signoff/azul.toml; do \
+		signoff run $$config || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 trim_dac:
@@ -45,6 +49,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../$< > magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "make layout: $* was not written (build/layout/$*/magic.log)"; tail -20 build/layout/$*/magic.log; exit 1; }
+
+# the drawn blocks side by side, for the README
+pictures: doc/layout.png
+
+doc/layout.png: $(LAYOUT_BLOCKS:%=build/layout/%.gds) tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $@ $(filter %.gds,$^)
 
 model datasheet:
 	@echo "make $@: not built yet"; exit 1

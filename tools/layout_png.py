@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Pictures of the drawn blocks, from the GDS that make layout writes.
+
+usage: layout_png.py OUT.png BLOCK.gds [BLOCK.gds ...]
+
+The blocks are placed side by side, each labelled with its name, and drawn
+with the kit's KLayout layer colours. Runs under the Python that carries the
+klayout module ($PYTHON_EXE).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+GAP_UM = 10.0
+WIDTH_PX = 1400
+HEIGHT_PX = 520
+
+
+def main(argv):
+    if len(argv) < 3:
+        sys.exit(__doc__.strip().splitlines()[2])
+    out = Path(argv[1])
+    sources = [Path(name) for name in argv[2:]]
+    for source in sources:
+        if not source.is_file():
+            sys.exit(f"layout_png.py: {source} is missing; run make layout")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("blocks")
+    label_layer = layout.layer(db.LayerInfo(236, 0))
+    x = 0.0
+    for source in sources:
+        block = db.Layout()
+        block.read(str(source))
+        cell = block.top_cell()
+        box = cell.dbbox()
+        target = layout.create_cell(cell.name)
+        target.copy_tree(cell)
+        shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
+        top.insert(db.DCellInstArray(target.cell_index(), shift))
+        top.shapes(label_layer).insert(db.DText(cell.name, db.DTrans(x, box.height() + 3.0)))
+        x += box.width() + GAP_UM
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    index = view.show_layout(layout, False)
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") \
+        / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    if properties.is_file():
+        view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(out), WIDTH_PX, HEIGHT_PX)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
