@@ -106,21 +106,4 @@ Xdone1p done fall vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.121
 Xdone2n done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdone2p done_b done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wire estimates
-Cwire_plate plate vss 3f
-Cwire_injb injb vss 1f
-Cwire_hold hold vss 1f
-Cwire_hold_bar hold_bar vss 1f
-Cwire_hold_late hold_late vss 1f
-Cwire_pull pull vss 1f
-Cwire_pull_bar pull_bar vss 1f
-Cwire_pull_late pull_late vss 1f
-Cwire_nor1_mid nor1_mid vss 1f
-Cwire_nor2_mid nor2_mid vss 1f
-Cwire_rise rise vss 2f
-Cwire_fall fall vss 2f
-Cwire_bias_p bias_p vss 1f
-Cwire_done done vss 1f
-Cwire_done_b done_b vss 1f
-
 .ends injector
