@@ -41,8 +41,8 @@ proc gate_strip {name side} {
 # long nfets, one column from the bottom
 # Every device is a 20 um long stack member on its own guard ring, stacked on
 # its neighbour so that the rings merge. The sink sits between the two tail
-# sources, so the IK/2 sink and the tail's IK share one centroid.
-# Ring contacts on every other device only, because those of two abutting
+# sources, so the IK/2 sink and the tail's IK share one centroid. Ring
+# contacts go on every other device only, because those of two abutting
 # devices meet closer than the contact spacing.
 set y 0
 set index 0
@@ -57,29 +57,33 @@ foreach name {leak_d leak_c leak_b \
 }
 # reference, 0.83 wide, on top of the tail sources it sets
 draw::device $nfet Xref 0 $y w 0.83 l 20 nf 1 guard 1 viagl 100 viagr 100
-set nfet_top [lindex [draw::bbox Xref] 3]
-set column_right [lindex [draw::bbox Xref] 2]
+lassign [draw::bbox Xref] - - nfet_right nfet_top
+
+# right column: CX, the long pfets and the pair
+set right_x 24.0
+
+# CX, 12/10 as two fingers of 6 um
+draw::device $nfet Xcap_x $right_x 0 w 6 l 10 nf 2 guard 1 viagl 100 viagr 100
 
 # long pfets, tail units and their diode units
 # Tail, diode, diode, tail, so the two tail units and the two diode units
 # share one centroid; each unit is two devices in series.
-set y [expr {$nfet_top + 2.0}]
+set y [expr {[lindex [draw::bbox Xcap_x] 3] + 2.0}]
 set pfet_bottom $y
 set index 0
 foreach name {tail_1_b tail_1_a tail_diode_1_b tail_diode_1_a \
               tail_diode_2_b tail_diode_2_a tail_2_b tail_2_a} {
     set taps [expr {$index % 2 ? {} : {viagl 100 viagr 100}}]
-    draw::device $pfet X$name 0 $y w 0.84 l 20 nf 1 guard 1 {*}$taps
+    draw::device $pfet X$name $right_x $y w 0.84 l 20 nf 1 guard 1 {*}$taps
     set y [lindex [draw::bbox X$name] 3]
     incr index
 }
-set pfet_top $y
+lassign [draw::bbox Xtail_2_a] pfet_left - pfet_right pfet_top
 
 # Krummenacher pair
 # dummy, out, vbl, vbl, out, dummy: four units of 2 x 3.75/1, common centroid
-set pair_x 24.0
-set pair_y 48.0
-set x $pair_x
+set pair_y [expr {$pfet_top + 2.0}]
+set x $right_x
 set units {Xpair_dummy_l Xpair_out_1 Xpair_vbl_1 Xpair_vbl_2 Xpair_out_2 Xpair_dummy_r}
 set taps {{viagl 100} {} {viagt 100} {} {viagt 100} {viagr 100}}
 foreach name $units extra $taps {
@@ -89,14 +93,25 @@ foreach name $units extra $taps {
 set pair_right $x
 set pair_top [lindex [draw::bbox Xpair_dummy_l] 3]
 
-# CX, 12/10 as two fingers of 6 um
-draw::device $nfet Xcap_x 24.0 0 w 6 l 10 nf 2 guard 1 viagl 100 viagr 100
+# pair buses, in at the bottom and common at the top
+# The x bus between them keeps common, which floats at high frequency, from
+# coupling in to out in series with Cf.
+set in_y [expr {$pair_y + 1.3}]
+set x_y [expr {$pair_y + 2.7}]
+set common_y [expr {$pair_y + 4.1}]
 
-# ML's short top device, beside in
-draw::device $nfet Xleak_a 47.6 43.0 w 1 l 1 nf 1 guard 1 viagl 100
+# ML's short top device, and Cf with its bottom plate on out
+draw::device $nfet Xleak_a 49.0 [expr {$in_y - 6.9}] w 1 l 1 nf 1 guard 1 viagl 100
+draw::device sky130_fd_pr__cap_mim_m3_1 Xcf 53.0 [expr {$in_y - 1.245}] w 2 l 2
 
-# Cf, bottom plate on out
-draw::device sky130_fd_pr__cap_mim_m3_1 Xcf 52.0 48.055 w 2 l 2
+# tracks beside the pair, on metal3
+set trunk_x 23.0
+set trunk_vbk -1.5
+set trunk_common 46.6
+set leak_x 47.4
+set xg_x 48.2
+set in_stack 51.4
+set right_edge 58.5
 
 # ---- wiring ----
 
@@ -128,15 +143,10 @@ to_ring Xtail_diode_2_a 0
 
 # gate bars down the middle of each column
 set xc [xmid Xref]
-set bar_xg_lo [lindex [draw::gate Xleak_d bot] 0 1]
-set bar_xg_hi [lindex [draw::gate Xleak_b top] 0 3]
-draw::vwire m1 $xc $bar_xg_lo $bar_xg_hi 0.3
-set bar_ik_lo [lindex [draw::gate Xtail_src_1_d bot] 0 1]
-set bar_ik_hi [lindex [draw::gate Xref top] 0 3]
-draw::vwire m1 $xc $bar_ik_lo $bar_ik_hi 0.3
-set bar_bk_lo [lindex [draw::gate Xtail_1_b bot] 0 1]
-set bar_bk_hi [lindex [draw::gate Xtail_2_a top] 0 3]
-draw::vwire m1 $xc $bar_bk_lo $bar_bk_hi 0.3
+set xp [xmid Xtail_1_a]
+draw::vwire m1 $xc [lindex [draw::gate Xleak_d bot] 0 1] [lindex [draw::gate Xleak_b top] 0 3] 0.3
+draw::vwire m1 $xc [lindex [draw::gate Xtail_src_1_d bot] 0 1] [lindex [draw::gate Xref top] 0 3] 0.3
+draw::vwire m1 $xp [lindex [draw::gate Xtail_1_b bot] 0 1] [lindex [draw::gate Xtail_2_a top] 0 3] 0.3
 
 # ibias_krum: reference diode onto its gate bar, and the port
 up Xref 0
@@ -144,35 +154,35 @@ draw::via via1 $xc [ymid Xref]
 draw::hwire m2 -3.5 $xc [ymid Xref] 0.3
 draw::pin ibias_krum m2 -3.5 [expr {[ymid Xref] - 0.15}] -3.0 [expr {[ymid Xref] + 0.15}]
 
-# vbk: diode drains onto the gate bar, and a trunk down to the tail sources
-set trunk_vbk -1.5
+# vbk: diode drains onto their gate bar, then over the top on metal4 and
+# down a trunk to the tail sources
 foreach name {Xtail_diode_1_b Xtail_diode_2_b} {
     up $name 0
-    draw::via via1 $xc [ymid $name]
-    draw::hwire m2 $trunk_vbk $xc [ymid $name] 0.3
-    draw::via via2 $trunk_vbk [ymid $name]
+    draw::via via1 $xp [ymid $name]
+    draw::hwire m2 [col $name 0] $xp [ymid $name] 0.3
 }
+set vbk_y [expr {$pair_top + 2.0}]
+draw::via via2 $xp [ymid Xtail_diode_2_b]
+draw::via via3 $xp [ymid Xtail_diode_2_b]
+draw::rect m3 [expr {$xp - 0.25}] [expr {[ymid Xtail_diode_2_b] - 0.25}] [expr {$xp + 0.25}] [expr {[ymid Xtail_diode_2_b] + 0.25}]
+draw::path m4 0.3 $xp [ymid Xtail_diode_2_b] $xp $vbk_y $trunk_vbk $vbk_y $trunk_vbk [ymid Xtail_src_2_a]
+draw::via via3 $trunk_vbk [ymid Xtail_src_2_a]
 foreach name {Xtail_src_1_a Xtail_src_2_a} {
     up $name 0
     draw::hwire m2 $trunk_vbk [col $name 0] [ymid $name] 0.3
     draw::via via2 $trunk_vbk [ymid $name]
 }
-draw::vwire m3 $trunk_vbk [ymid Xtail_src_1_a] [ymid Xtail_diode_2_b] 0.3
+draw::vwire m3 $trunk_vbk [ymid Xtail_src_1_a] [ymid Xtail_src_2_a] 0.3
 
-# pair buses, in at the bottom and common at the top
-# The x bus between them keeps common, which floats at high frequency, from
-# coupling in to out in series with Cf.
-set in_y 49.3
-set x_y 50.7
-set common_y 52.1
-
-# common: tail drains to the pair's sources
-set trunk_common 22.3
-up Xtail_1_b 1
-up Xtail_2_b 1
-draw::path m2 0.3 [col Xtail_1_b 1] [ymid Xtail_1_b] $trunk_common [ymid Xtail_1_b] \
-    $trunk_common $common_y [col Xpair_out_2 2] $common_y
-draw::hwire m2 [col Xtail_2_b 1] $trunk_common [ymid Xtail_2_b] 0.3
+# common: tail drains up a trunk to the pair's sources
+foreach name {Xtail_1_b Xtail_2_b} {
+    up $name 1
+    draw::hwire m2 [col $name 1] $trunk_common [ymid $name] 0.3
+    draw::via via2 $trunk_common [ymid $name]
+}
+draw::path m3 0.3 $trunk_common [ymid Xtail_1_b] $trunk_common $common_y
+draw::via via2 $trunk_common $common_y
+draw::hwire m2 [col Xpair_out_1 0] $trunk_common $common_y 0.3
 foreach name {Xpair_out_1 Xpair_vbl_1 Xpair_vbl_2 Xpair_out_2} {
     draw::via via1 [col $name 0] $common_y
     draw::via via1 [col $name 2] $common_y
@@ -183,28 +193,25 @@ foreach name {Xpair_out_1 Xpair_out_2} { draw::via via1 [col $name 1] $x_y }
 foreach name {Xpair_vbl_1 Xpair_vbl_2} { draw::via via1 [col $name 1] $in_y }
 
 # pair gates: MA's top pads onto out, MB's bottom pads onto vbl
-set out_y 52.9
 foreach name {Xpair_out_1 Xpair_out_2} {
-    lassign [gate_strip $name top] gx gy
-    draw::via via1 $gx $gy
+    lassign [gate_strip $name top] gx out_y
+    draw::via via1 $gx $out_y
 }
-set vbl_y [lindex [gate_strip Xpair_vbl_1 bot] 1]
 foreach name {Xpair_vbl_1 Xpair_vbl_2} {
-    lassign [gate_strip $name bot] gx gy
-    draw::via via1 $gx $gy
+    lassign [gate_strip $name bot] gx vbl_y
+    draw::via via1 $gx $vbl_y
 }
 draw::hwire m2 [expr {[col Xpair_vbl_1 0] + 0.2}] [expr {$pair_right - 0.3}] $vbl_y 0.3
 draw::pin vbl m2 [expr {$pair_right - 0.8}] [expr {$vbl_y - 0.15}] [expr {$pair_right - 0.3}] [expr {$vbl_y + 0.15}]
 
 # dummies: every terminal on vdd, one sheet of metal1 up to the rail
-set vdd_y [expr {$pfet_top + 1.0}]
+set vdd_y [expr {$pair_top + 1.0}]
 lassign [draw::bbox Xpair_dummy_l] x1 y1 x2 y2
 draw::rect m1 [expr {$x1 - 0.115}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$vdd_y + 0.25}]
 lassign [draw::bbox Xpair_dummy_r] x1 y1 x2 y2
 draw::rect m1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 + 0.115}] [expr {$vdd_y + 0.25}]
 
 # x: sink drain, CX's gate and MA's drains on one trunk
-set trunk_x 23.0
 up Xsink_a 1
 draw::hwire m2 [col Xsink_a 1] $trunk_x [ymid Xsink_a] 0.3
 draw::via via2 $trunk_x [ymid Xsink_a]
@@ -215,7 +222,7 @@ draw::via via2 $trunk_x $gy
 draw::hwire m2 $trunk_x [col Xpair_out_2 1] $x_y 0.3
 draw::via via2 $trunk_x $x_y
 draw::vwire m3 $trunk_x $gy $x_y 0.3
-draw::pin x m3 [expr {$trunk_x - 0.15}] 30.0 [expr {$trunk_x + 0.15}] 30.5
+draw::pin x m3 [expr {$trunk_x - 0.15}] [ymid Xsink_a] [expr {$trunk_x + 0.15}] [expr {[ymid Xsink_a] + 0.5}]
 
 # CX's source and drain on vss
 to_ring Xcap_x 0
@@ -226,8 +233,6 @@ draw::hwire m2 [col Xcap_x 0] [col Xcap_x 1] [ymid Xcap_x] 0.3
 
 # xg: ML's gates, out to the right edge and up to the short top device
 set xg_y 3.1
-set xg_x 47.0
-set right_edge 57.0
 draw::via via1 $xc $xg_y
 draw::via via2 $xc $xg_y
 draw::path m3 0.3 $xc $xg_y $right_edge $xg_y
@@ -235,11 +240,10 @@ draw::pin xg m3 [expr {$right_edge - 0.5}] [expr {$xg_y - 0.15}] $right_edge [ex
 lassign [gate_strip Xleak_a bot] pad_x pad_y
 draw::via via1 $pad_x $pad_y
 draw::via via2 $pad_x $pad_y
-draw::path m3 0.3 $right_edge $xg_y $xg_x $xg_y $xg_x $pad_y $pad_x $pad_y
+draw::path m3 0.3 $xg_x $xg_y $xg_x $pad_y $pad_x $pad_y
 
 # leak_1: the stack's top node up to the short device's source
 set leak_y [ymid Xleak_b]
-set leak_x 46.0
 up Xleak_b 0
 draw::via via2 [col Xleak_b 0] $leak_y
 draw::path m3 0.3 [col Xleak_b 0] $leak_y $leak_x $leak_y $leak_x [ymid Xleak_a] [col Xleak_a 0] [ymid Xleak_a]
@@ -247,7 +251,6 @@ up Xleak_a 0
 draw::via via2 [col Xleak_a 0] [ymid Xleak_a]
 
 # in: MB's drains, ML's drain and Cf's top plate
-set in_stack 50.2
 draw::hwire m2 [col Xpair_vbl_1 1] $in_stack $in_y 0.3
 up Xleak_a 1
 draw::vwire m2 [col Xleak_a 1] [ymid Xleak_a] $in_y 0.3
@@ -273,7 +276,7 @@ draw::pin out m4 [expr {$out_x - 0.15}] [expr {$in_y - 0.15}] [expr {$out_x + 0.
 # rails: vss along the bottom, vdd along the top
 set vss_y -1.0
 draw::vwire m1 0 $vss_y $nfet_top 0.23
-draw::vwire m1 $column_right $vss_y $nfet_top 0.23
+draw::vwire m1 $nfet_right $vss_y $nfet_top 0.23
 lassign [draw::bbox Xcap_x] x1 y1 x2 y2
 draw::vwire m1 $x1 $vss_y [expr {$y1 + 1.0}] 0.23
 draw::vwire m1 $x2 $vss_y [expr {$y1 + 1.0}] 0.23
@@ -281,9 +284,9 @@ lassign [draw::bbox Xleak_a] x1 y1 x2 y2
 draw::vwire m1 $x1 $vss_y [expr {$y1 + 1.0}] 0.23
 draw::hwire m1 0 [expr {$x1 + 0.115}] $vss_y 0.5
 draw::pin vss m1 0 [expr {$vss_y - 0.25}] 1.0 [expr {$vss_y + 0.25}]
-draw::vwire m1 0 $pfet_bottom $vdd_y 0.23
-draw::vwire m1 $column_right $pfet_bottom $vdd_y 0.23
-draw::hwire m1 0 $pair_right $vdd_y 0.5
-draw::pin vdd m1 0 [expr {$vdd_y - 0.25}] 1.0 [expr {$vdd_y + 0.25}]
+draw::vwire m1 $pfet_left $pfet_bottom $vdd_y 0.23
+draw::vwire m1 $pfet_right $pfet_bottom $vdd_y 0.23
+draw::hwire m1 $right_x $pair_right $vdd_y 0.5
+draw::pin vdd m1 $right_x [expr {$vdd_y - 0.25}] [expr {$right_x + 1.0}] [expr {$vdd_y + 0.25}]
 
 draw::finish csa_feedback
