@@ -48,11 +48,4 @@ Xfloor vdd load_a load_b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.
 Xinvp hit stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xinvn hit stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates
-Cwire_pgate pgate vss 2f
-Cwire_common common vss 2f
-Cwire_load_a load_a vss 2f
-Cwire_load_b load_b vss 2f
-Cwire_stage2 stage2 vss 1f
-
 .ends discriminator
