@@ -83,11 +83,4 @@ Xcap_vcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.5
 Xfilter_vcp vcp_raw vdd vcp vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xcap_vcp vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire estimates
-Cwire_out out vss 3f
-Cwire_drain_input drain_input vss 2f
-Cwire_drain_load drain_load vss 2f
-Cwire_vcn vcn vss 1f
-Cwire_vcp vcp vss 1f
-
 .ends csa_amp
