@@ -100,9 +100,13 @@ set in_y [expr {$pair_y + 1.3}]
 set x_y [expr {$pair_y + 2.7}]
 set common_y [expr {$pair_y + 4.1}]
 
-# ML's short top device, and Cf with its bottom plate on out
+# ML's short top device
 draw::device $nfet Xleak_a 49.0 [expr {$in_y - 6.9}] w 1 l 1 nf 1 guard 1 viagl 100
-draw::device sky130_fd_pr__cap_mim_m3_1 Xcf 53.0 [expr {$in_y - 1.245}] w 2 l 2
+
+# Cf over the pair, bottom plate on out
+# Above MB's drains, so that in climbs straight to the top plate, and the
+# bottom plate drops onto MA's gate line between the two MA units.
+draw::device sky130_fd_pr__cap_mim_m3_1 Xcf 32.05 [expr {$pair_top + 2.5}] w 2 l 2
 
 # tracks beside the pair, on metal3
 set trunk_x 23.0
@@ -110,8 +114,7 @@ set trunk_vbk -1.5
 set trunk_common 46.6
 set leak_x 47.4
 set xg_x 48.2
-set in_stack 51.4
-set right_edge 58.5
+set right_edge 52.0
 
 # ---- wiring ----
 
@@ -154,19 +157,19 @@ draw::via via1 $xc [ymid Xref]
 draw::hwire m2 -3.5 $xc [ymid Xref] 0.3
 draw::pin ibias_krum m2 -3.5 [expr {[ymid Xref] - 0.15}] -3.0 [expr {[ymid Xref] + 0.15}]
 
-# vbk: diode drains onto their gate bar, then over the top on metal4 and
-# down a trunk to the tail sources
+# vbk: diode drains onto their gate bar, then across on metal4 to a trunk
+# down to the tail sources
 foreach name {Xtail_diode_1_b Xtail_diode_2_b} {
     up $name 0
     draw::via via1 $xp [ymid $name]
     draw::hwire m2 [col $name 0] $xp [ymid $name] 0.3
 }
-set vbk_y [expr {$pair_top + 2.0}]
-draw::via via2 $xp [ymid Xtail_diode_2_b]
-draw::via via3 $xp [ymid Xtail_diode_2_b]
-draw::rect m3 [expr {$xp - 0.25}] [expr {[ymid Xtail_diode_2_b] - 0.25}] [expr {$xp + 0.25}] [expr {[ymid Xtail_diode_2_b] + 0.25}]
-draw::path m4 0.3 $xp [ymid Xtail_diode_2_b] $xp $vbk_y $trunk_vbk $vbk_y $trunk_vbk [ymid Xtail_src_2_a]
-draw::via via3 $trunk_vbk [ymid Xtail_src_2_a]
+set vbk_y [ymid Xtail_diode_2_b]
+draw::via via2 $xp $vbk_y
+draw::via via3 $xp $vbk_y
+draw::rect m3 [expr {$xp - 0.25}] [expr {$vbk_y - 0.25}] [expr {$xp + 0.25}] [expr {$vbk_y + 0.25}]
+draw::path m4 0.3 $xp $vbk_y $trunk_vbk $vbk_y
+draw::via via3 $trunk_vbk $vbk_y
 foreach name {Xtail_src_1_a Xtail_src_2_a} {
     up $name 0
     draw::hwire m2 $trunk_vbk [col $name 0] [ymid $name] 0.3
@@ -193,9 +196,13 @@ foreach name {Xpair_out_1 Xpair_out_2} { draw::via via1 [col $name 1] $x_y }
 foreach name {Xpair_vbl_1 Xpair_vbl_2} { draw::via via1 [col $name 1] $in_y }
 
 # pair gates: MA's top pads onto out, MB's bottom pads onto vbl
+# out runs on metal3 along the gate line, away from the metal2 buses.
+set out_ends {}
 foreach name {Xpair_out_1 Xpair_out_2} {
     lassign [gate_strip $name top] gx out_y
     draw::via via1 $gx $out_y
+    draw::via via2 $gx $out_y
+    lappend out_ends $gx
 }
 foreach name {Xpair_vbl_1 Xpair_vbl_2} {
     lassign [gate_strip $name bot] gx vbl_y
@@ -204,12 +211,11 @@ foreach name {Xpair_vbl_1 Xpair_vbl_2} {
 draw::hwire m2 [expr {[col Xpair_vbl_1 0] + 0.2}] [expr {$pair_right - 0.3}] $vbl_y 0.3
 draw::pin vbl m2 [expr {$pair_right - 0.8}] [expr {$vbl_y - 0.15}] [expr {$pair_right - 0.3}] [expr {$vbl_y + 0.15}]
 
-# dummies: every terminal on vdd, one sheet of metal1 up to the rail
-set vdd_y [expr {$pair_top + 1.0}]
+# dummies: every terminal on vdd, one sheet of metal1 onto the ring
 lassign [draw::bbox Xpair_dummy_l] x1 y1 x2 y2
-draw::rect m1 [expr {$x1 - 0.115}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$vdd_y + 0.25}]
+draw::rect m1 [expr {$x1 - 0.115}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] $y2
 lassign [draw::bbox Xpair_dummy_r] x1 y1 x2 y2
-draw::rect m1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 + 0.115}] [expr {$vdd_y + 0.25}]
+draw::rect m1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 + 0.115}] $y2
 
 # x: sink drain, CX's gate and MA's drains on one trunk
 up Xsink_a 1
@@ -250,28 +256,27 @@ draw::path m3 0.3 [col Xleak_b 0] $leak_y $leak_x $leak_y $leak_x [ymid Xleak_a]
 up Xleak_a 0
 draw::via via2 [col Xleak_a 0] [ymid Xleak_a]
 
-# in: MB's drains, ML's drain and Cf's top plate
-draw::hwire m2 [col Xpair_vbl_1 1] $in_stack $in_y 0.3
+# in: MB's drains, ML's drain, and straight up to Cf's top plate
+set in_x [col Xpair_vbl_1 1]
+draw::hwire m2 $in_x [col Xleak_a 1] $in_y 0.3
 up Xleak_a 1
 draw::vwire m2 [col Xleak_a 1] [ymid Xleak_a] $in_y 0.3
-draw::via via2 $in_stack $in_y
-draw::via via3 $in_stack $in_y
-draw::rect m3 [expr {$in_stack - 0.25}] [expr {$in_y - 0.25}] [expr {$in_stack + 0.25}] [expr {$in_y + 0.25}]
+draw::via via2 $in_x $in_y
+draw::via via3 $in_x $in_y
+draw::rect m3 [expr {$in_x - 0.25}] [expr {$in_y - 0.25}] [expr {$in_x + 0.25}] [expr {$in_y + 0.25}]
 lassign [draw::plate Xcf top] tx1 ty1 tx2 ty2
-draw::hwire m4 $in_stack [expr {($tx1 + $tx2) / 2.0}] $in_y 0.3
-draw::pin in m4 [expr {$in_stack - 0.16}] [expr {$in_y - 0.15}] [expr {$in_stack + 0.3}] [expr {$in_y + 0.15}]
+draw::path m4 0.3 $in_x $in_y $in_x [expr {($ty1 + $ty2) / 2.0}] [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}]
+draw::pin in m4 [expr {$in_x - 0.15}] [expr {$in_y + 0.5}] [expr {$in_x + 0.15}] [expr {$in_y + 1.0}]
 
 # out: MA's gates and Cf's bottom plate
 # The bottom plate is reached on metal4 through its own via3 column, because
 # metal3 must keep 1.34 um from the MIM.
-set out_x [expr {$right_edge - 0.3}]
-draw::hwire m2 [lindex [draw::gate Xpair_out_1 top] 0 0] $out_x $out_y 0.3
-draw::via via2 $out_x $out_y
-draw::via via3 $out_x $out_y
-draw::rect m3 [expr {$out_x - 0.25}] [expr {$out_y - 0.25}] [expr {$out_x + 0.25}] [expr {$out_y + 0.25}]
 lassign [draw::plate Xcf bottom] px1 py1 px2 py2
-draw::path m4 0.3 $out_x $out_y $out_x $in_y [expr {($px1 + $px2) / 2.0}] $in_y
-draw::pin out m4 [expr {$out_x - 0.15}] [expr {$in_y - 0.15}] [expr {$out_x + 0.15}] [expr {$in_y + 0.15}]
+set out_drop [expr {($px1 + $px2) / 2.0}]
+draw::path m3 0.3 [lindex $out_ends 0] $out_y [lindex $out_ends 1] $out_y
+draw::via via3 $out_drop $out_y
+draw::path m4 0.3 $out_drop $out_y $out_drop [expr {$py1 + 0.2}]
+draw::pin out m3 [lindex $out_ends 1] [expr {$out_y - 0.15}] [expr {[lindex $out_ends 1] + 0.3}] [expr {$out_y + 0.15}]
 
 # rails: vss along the bottom, vdd along the top
 set vss_y -1.0
@@ -284,9 +289,8 @@ lassign [draw::bbox Xleak_a] x1 y1 x2 y2
 draw::vwire m1 $x1 $vss_y [expr {$y1 + 1.0}] 0.23
 draw::hwire m1 0 [expr {$x1 + 0.115}] $vss_y 0.5
 draw::pin vss m1 0 [expr {$vss_y - 0.25}] 1.0 [expr {$vss_y + 0.25}]
-draw::vwire m1 $pfet_left $pfet_bottom $vdd_y 0.23
-draw::vwire m1 $pfet_right $pfet_bottom $vdd_y 0.23
-draw::hwire m1 $right_x $pair_right $vdd_y 0.5
-draw::pin vdd m1 $right_x [expr {$vdd_y - 0.25}] [expr {$right_x + 1.0}] [expr {$vdd_y + 0.25}]
+draw::vwire m1 $pfet_left $pfet_bottom [expr {$pair_y + 1.0}] 0.23
+draw::vwire m1 $pfet_right $pfet_bottom [expr {$pair_y + 1.0}] 0.23
+draw::pin vdd m1 [expr {$pfet_left - 0.115}] $pfet_bottom [expr {$pfet_left + 0.115}] [expr {$pfet_bottom + 1.0}]
 
 draw::finish csa_feedback
