@@ -5,33 +5,14 @@ set nfet sky130_fd_pr__nfet_01v8
 set lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 
-# via2 with 0.38 um pads
-# draw::via leaves too little metal2 and metal3 around a lone via2 for
-# via2.4a and via2.5, so we draw our own.
-proc via2 {x y} {
-    draw::rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    draw::rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    draw::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 # vias from metal LO up to metal HI
 proc stack {x y lo hi} {
     for {set k $lo} {$k < $hi} {incr k} {
         switch $k {
             1 { draw::via via1 $x $y }
-            2 { via2 $x $y }
+            2 { draw::via via2 $x $y }
             3 { draw::via via3 $x $y }
         }
-    }
-}
-
-# wire through X Y X Y ..., square at the corners
-proc path {layer w args} {
-    set h [expr {$w / 2.0}]
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        draw::rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
     }
 }
 
@@ -216,7 +197,7 @@ draw::vwire m1 $xin_via $yin_lo $yg_bot 0.32
 draw::vwire m1 $xin_via $yg_top $yin_hi 0.32
 stack $xin_via $yin_lo 1 3
 stack $xin_via $yin_hi 1 3
-path m3 0.38 $xin_via $yin_lo $xin_via $yin_hi
+draw::path m3 0.38 $xin_via $yin_lo $xin_via $yin_hi
 draw::vwire m2 $xin_via $yin_lo -1.0 0.3
 draw::pin in m2 [expr {$xin_via - 0.15}] -1.0 [expr {$xin_via + 0.15}] -0.5
 
@@ -257,7 +238,7 @@ draw::pin out m2 [expr {$xout - 0.15}] [expr {$ytop - 0.5}] [expr {$xout + 0.15}
 set ydl [expr {$yt + $hc + 1.6}]
 foreach j {0 2} { stack [draw::sd Xcasp $j] $ydl 1 3 }
 set xdl_left [expr {$xa + 0.5}]
-path m3 0.38 [draw::sd Xcasp 0] $ydl $xdl_left $ydl
+draw::path m3 0.38 [draw::sd Xcasp 0] $ydl $xdl_left $ydl
 
 # ---------------------------------------------------------------------------
 # load array wiring
@@ -292,15 +273,15 @@ set xdl_right [expr {$xa_right - 0.5}]
 set xvdd_left [expr {$xa + 1.7}]
 set xvdd_right [expr {$xa_right - 1.7}]
 for {set r 0} {$r < $rows} {incr r} {
-    via2 $xdl_left $yl($r)
-    via2 $xdl_right $yl($r)
-    via2 $xvdd_left $yv($r)
-    via2 $xvdd_right $yv($r)
+    draw::via via2 $xdl_left $yl($r)
+    draw::via via2 $xdl_right $yl($r)
+    draw::via via2 $xvdd_left $yv($r)
+    draw::via via2 $xvdd_right $yv($r)
 }
-path m3 0.38 $xdl_left $yl(0) $xdl_left $yl([expr {$rows - 1}])
-path m3 0.38 $xdl_right $yl(0) $xdl_right $yl([expr {$rows - 1}])
+draw::path m3 0.38 $xdl_left $yl(0) $xdl_left $yl([expr {$rows - 1}])
+draw::path m3 0.38 $xdl_right $yl(0) $xdl_right $yl([expr {$rows - 1}])
 foreach x [list $xvdd_left $xvdd_right] {
-    path m3 0.38 $x $yv(0) $x $vdd_y
+    draw::path m3 0.38 $x $yv(0) $x $vdd_y
     stack $x $vdd_y 1 3
 }
 
@@ -331,11 +312,11 @@ draw::vwire m1 $xvbp_a $ypad_top [expr {$ypad_top + 3 * $hc}] 0.23
 draw::vwire m1 $xvbp_b $yvbp [expr {$ypad_top + 3 * $hc}] 0.23
 stack $xvbp_b $yvbp 1 4
 set xfc_pad [expr {$xa_right + 2.0}]
-path m4 0.38 $xvbp_b $yvbp $xfc_pad $yvbp
+draw::path m4 0.38 $xvbp_b $yvbp $xfc_pad $yvbp
 stack $xfc_pad $yvbp 1 4
 draw::rect m3 [expr {$xfc_pad - 0.3}] [expr {$yvbp - 0.25}] [expr {$xfc_pad + 0.3}] [expr {$yvbp + 0.25}]
 set yrb [expr {([lindex [draw::sdy Xfilter_rb] 0] + [lindex [draw::sdy Xfilter_rb] 1]) / 2.0}]
-path m3 0.38 $xvbp_b $yvbp $xvbp_b $yrb
+draw::path m3 0.38 $xvbp_b $yvbp $xvbp_b $yrb
 stack $xvbp_b $yrb 2 3
 draw::hwire m2 $xvbp_b [draw::sd Xfilter_rb 1] $yrb 0.3
 tap_col Xfilter_rb 1 $yrb
@@ -392,45 +373,45 @@ draw::rect m1 [expr {[lindex $first 0] - 0.06}] [expr {[lindex $first 1] - 0.03}
     [expr {[lindex $last 2] + 0.06}] [expr {[lindex $last 3] + 0.03}]
 set xib [expr {$xr + 19.0}]
 stack $xib $yib 1 3
-path m3 0.38 $xib $yib $xib $track_ibias
-via2 $xib $track_ibias
+draw::path m3 0.38 $xib $yib $xib $track_ibias
+draw::via via2 $xib $track_ibias
 draw::vwire m2 $xib $track_ibias -1.0 0.3
 draw::pin ibias_csa m2 [expr {$xib - 0.15}] -1.0 [expr {$xib + 0.15}] -0.5
 
 # vbp_raw
 set yra [col_y Xfilter_ra]
 set yd_row [expr {$yt + $hc + [lindex [draw::gate $cell(0,1) top] 0 1] - $yt + 0.085}]
-via2 $t_vbp_raw $track_vbp_raw
-path m3 0.38 $t_vbp_raw $track_vbp_raw $t_vbp_raw $yd_row
+draw::via via2 $t_vbp_raw $track_vbp_raw
+draw::path m3 0.38 $t_vbp_raw $track_vbp_raw $t_vbp_raw $yd_row
 tap_col Xfilter_ra 1 $yra
 draw::hwire m2 [draw::sd Xfilter_ra 1] $t_vbp_raw $yra 0.3
-via2 $t_vbp_raw $yra
+draw::via via2 $t_vbp_raw $yra
 set xdiode_pad [expr {([lindex [draw::gate Xload_diode top] 0 0] + [lindex [draw::gate Xload_diode top] 0 2]) / 2.0}]
 stack $xdiode_pad $yd_row 1 3
-path m3 0.38 $xdiode_pad $yd_row $t_vbp_raw $yd_row
+draw::path m3 0.38 $xdiode_pad $yd_row $t_vbp_raw $yd_row
 draw::via via3 $t_vbp_raw $yd_row
 set pad [lindex [draw::gate Xsrc_vcn top] 0]
 set xsv [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
 set ysv [expr {[lindex $pad 1] + 0.085}]
-path m4 0.38 $t_vbp_raw $yd_row $xsv $yd_row
+draw::path m4 0.38 $t_vbp_raw $yd_row $xsv $yd_row
 draw::via via3 $xsv $yd_row
-path m3 0.38 $xsv $yd_row $xsv $ysv
+draw::path m3 0.38 $xsv $yd_row $xsv $ysv
 stack $xsv $ysv 1 3
 
 # vcp_raw
 set yvcp_f [col_y Xfilter_vcp]
 set yg2 [expr {$ycasn_top + 1.45}]
-via2 $t_vcp_raw $track_vcp_raw
+draw::via via2 $t_vcp_raw $track_vcp_raw
 tap_col Xfilter_vcp 1 $yvcp_f
 draw::hwire m2 [draw::sd Xfilter_vcp 1] $t_vcp_raw $yvcp_f 0.3
-via2 $t_vcp_raw $yvcp_f
-path m3 0.38 $t_vcp_raw $track_vcp_raw $t_vcp_raw $yg2
+draw::via via2 $t_vcp_raw $yvcp_f
+draw::path m3 0.38 $t_vcp_raw $track_vcp_raw $t_vcp_raw $yg2
 diode Xvcp_diode 1
 set pad [lindex [draw::gate Xvcp_diode bot] 0]
 set xvd [expr {[lindex $pad 0] + 0.9}]
 set yvd [expr {[lindex $pad 1] + 0.085}]
-path m3 0.38 $t_vcp_raw $yg2 $xvd $yg2
-path m3 0.38 $xvd $yg2 $xvd $yvd
+draw::path m3 0.38 $t_vcp_raw $yg2 $xvd $yg2
+draw::path m3 0.38 $xvd $yg2 $xvd $yvd
 stack $xvd $yvd 1 3
 
 # vcn_raw
@@ -438,18 +419,18 @@ set yvcn_f [col_y Xfilter_vcn]
 set yg1 [expr {$ycasn_top + 0.75}]
 tap_col Xfilter_vcn 1 $yvcn_f
 draw::hwire m2 [draw::sd Xfilter_vcn 1] $t_vcn_raw $yvcn_f 0.3
-via2 $t_vcn_raw $yvcn_f
+draw::via via2 $t_vcn_raw $yvcn_f
 diode Xvcn_diode 1
 set pad [lindex [draw::gate Xvcn_diode top] 0]
 set xnd [expr {[lindex $pad 0] + 3.0}]
 set ynd [expr {[lindex $pad 1] + 0.085}]
 stack $xnd $ynd 1 3
-path m3 0.38 $t_vcn_raw $ynd $xnd $ynd
-path m3 0.38 $t_vcn_raw $ynd $t_vcn_raw $yg1
+draw::path m3 0.38 $t_vcn_raw $ynd $xnd $ynd
+draw::path m3 0.38 $t_vcn_raw $ynd $t_vcn_raw $yg1
 set xsd [draw::sd Xsrc_vcn 1]
 set ysd [col_y Xsrc_vcn]
-path m3 0.38 $t_vcn_raw $yg1 $xsd $yg1
-path m3 0.38 $xsd $yg1 $xsd $ysd
+draw::path m3 0.38 $t_vcn_raw $yg1 $xsd $yg1
+draw::path m3 0.38 $xsd $yg1 $xsd $ysd
 stack $xsd $ysd 1 3
 
 # ---------------------------------------------------------------------------
@@ -482,10 +463,10 @@ set xvcp [expr {$xs + 0.7}]
 set yvcp_gap [expr {$ycasn_top + 1.1}]
 draw::via via1 $xvcp $ycp_pad
 draw::vwire m2 $xvcp $ycp_pad $yvcp_gap 0.3
-via2 $xvcp $yvcp_gap
+draw::via via2 $xvcp $yvcp_gap
 set xvcp_down [expr {$xs + 3.75}]
-path m3 0.38 $xvcp $yvcp_gap $xvcp_down $yvcp_gap
-via2 $xvcp_down $yvcp_gap
+draw::path m3 0.38 $xvcp $yvcp_gap $xvcp_down $yvcp_gap
+draw::via via2 $xvcp_down $yvcp_gap
 set yf [expr {[lindex [draw::sdy Xfilter_vcp] 0] + 0.25}]
 draw::vwire m2 $xvcp_down $yvcp_gap $yf 0.3
 draw::hwire m2 $xvcp_down [draw::sd Xfilter_vcp 0] $yf 0.3

@@ -155,7 +155,7 @@ proc draw::via {type x y} {
     switch $type {
         mcon { set s 0.17; set lo li; set hi m1; set e 0.06 }
         via1 { set s 0.26; set lo m1; set hi m2; set e 0.03 }
-        via2 { set s 0.28; set lo m2; set hi m3; set e 0.085 }
+        via2 { set s 0.28; set lo m2; set hi m3; set e 0.05 }
         via3 { set s 0.32; set lo m3; set hi m4; set e 0.06 }
     }
     set h [expr {$s / 2.0}]

@@ -114,3 +114,23 @@ At ss, -20 °C and 1.62 V with low passives, Cf is about 8.7 fF, and a 10 fC hit
 | `vcp` diode 0.42/4 µm, not 0.42/6 µm, which raises `vcp` | 0.63 % | the load leaves saturation at fast (0.085 V across it), the branch falls from 17.7 to 14.9 µA, and the side-run jitter estimate at fast rises from 82 to 94 ps |
 
 The third change with the wider load as well gave 0.65 %, and 90.5 ps in the same estimate at fast. Both the ceiling and the load's saturation are set by one diode, so a cascode bias that follows the load's saturation voltage over corners is needed to meet both. Until then the case stays as measured.
+
+## Cf grew by its own fringe once drawn
+
+The core was first drawn with the schematic's 2.09 µm Cf plate, 10.3 fF by the kit's model. The extracted `csa_feedback` then had 0.55 fF between the plates beyond the model (a MIM drawn alone shows the same 0.55 fF) and 0.3 fF of wiring from `in` to `out`. The gain at typical fell from 97.0 to 86.9 mV/fC (`signoff sim signoff/azul.toml gain`, with only `csa_feedback` extracted). Because the dispersion row counts in electrons, that would have taken the 269 e- of the schematic to about 300 e-. Cf is now the kit's smallest plate, 2.0 µm square, 9.5 fF by the model and about 10.4 fF extracted, and the same run gives 94.2 mV/fC.
+
+## Noise groups lost on the extracted netlist
+
+The `jitter` bench grouped the noise at `out` by instance name (`xchannel.xamp.xinput`, `xload`). Magic numbers the devices of an extracted netlist (`x0` to `x72`), so the first run with a drawn block stopped with "no device in noise_ml_uv". The groups now go by block and by the net on each device's gate (`xg` for ML, `in` for the input device, `vbp` for the load copies), read from the netlist that the run simulates. The load diode, whose gate is `vbp_raw`, now counts with the cascodes and bias, not with the load.
+
+## Contacts of abutted guard rings
+
+Devices stacked so that their guard rings merge each put contacts along the shared side, and where two such runs met the contacts came closer than 0.19 µm (mcon.2, and licon.2 where the two devices differ in size). The long stacks of `csa_feedback` now have ring contacts on every other device, and the other blocks turn off the contacts of one side of each shared edge (`glc`, `grc`, `gtc` or `gbc 0`).
+
+## Metal3 beside the MIM
+
+The first route brought `out` onto the bottom plate of Cf on metal3, and Magic reported the MIM closer than 1.34 µm to unrelated metal3 (capm.11), although the metal3 was the bottom plate's own net. The bottom plate is now reached on metal4 through the via3 column that the kit's cell draws for it, and every other metal3 keeps 1.34 µm from the MIM.
+
+## out ran beside the common bus
+
+In the first cut of `csa_feedback`, `out` left MA's gates on a metal2 bus that ran 30 µm along the pair, 0.8 µm from the bus of the pair's common source, to a Cf at the block's edge. The block put 10.5 fF of wiring on `out`. With all four blocks drawn, the jitter estimate at fast was 85.2 ps (`signoff sim signoff/azul.toml jitter --corner fast`), against 83.2 ps on the schematic. Cf now sits over the pair, between the two MA units, `out` runs on metal3 along MA's gate line for 11 µm, and `in` climbs straight from MB's drains to the top plate. The block's wiring on `out` fell to 7.8 fF, of which 0.9 fF is to `in` and so part of Cf, and the same run gives 83.9 ps.
