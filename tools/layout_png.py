@@ -3,8 +3,8 @@
 
 usage: layout_png.py OUT.png BLOCK.gds [BLOCK.gds ...]
 
-The blocks are placed side by side, each labelled with its name, and drawn
-with the kit's KLayout layer colours. Runs under the Python that carries the
+The blocks are placed side by side from left to right in the order given,
+and drawn with the kit's KLayout layer colours. Runs under the Python that carries the
 klayout module ($PYTHON_EXE).
 """
 
@@ -17,7 +17,7 @@ import klayout.lay as lay
 
 GAP_UM = 10.0
 WIDTH_PX = 1400
-HEIGHT_PX = 520
+HEIGHT_PX = 420
 
 
 def main(argv):
@@ -32,7 +32,6 @@ def main(argv):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("blocks")
-    label_layer = layout.layer(db.LayerInfo(236, 0))
     x = 0.0
     for source in sources:
         block = db.Layout()
@@ -43,13 +42,14 @@ def main(argv):
         target.copy_tree(cell)
         shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
         top.insert(db.DCellInstArray(target.cell_index(), shift))
-        top.shapes(label_layer).insert(db.DText(cell.name, db.DTrans(x, box.height() + 3.0)))
         x += box.width() + GAP_UM
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+    view.set_config("default-text-size", "2.5")
+    view.set_config("text-font", "1")
     index = view.show_layout(layout, False)
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") \
         / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
