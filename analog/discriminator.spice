@@ -29,7 +29,8 @@ Xthreshold load_b vth common common sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as
 * 0.6/10 keeps the low gm of a long device with twice the area of 0.42/7, so
 * its mismatch is under 0.8 mV at the input. Drawn, load_a and load_b carry
 * about 18 and 9 fF of wiring, and the block answers 30 mV of overdrive in
-* 34 to 49 ns, inside the 50 ns that a 1 fC hit stays above the threshold.
+* 34 to 49 ns over the corners, while a 1 fC hit stays above the threshold
+* for 50 to 72 ns.
 Xdiode load_a load_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xmirror load_b load_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
