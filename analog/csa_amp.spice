@@ -39,8 +39,14 @@ Xload_23 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 Xload_24 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference, 0.5 uA from the pin
-Xref ibias_csa ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xref_load vbp_raw ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two 2/4 units each, the unit of Xref_vcp, so that the three references are
+* drawn around one centroid. The kit's models bin on finger width, and one
+* 4/4 device carries about 13 % more than two 2/4 units at the same gate
+* voltage, so the schematic holds the units as drawn.
+Xref_1 ibias_csa ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref_2 ibias_csa ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref_load_1 vbp_raw ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref_load_2 vbp_raw ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload_diode vbp_raw vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload_25 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload_26 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,7 +74,7 @@ Xfilter_c vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 * vcp, 0.25 uA
 * |VGS| about 0.2 V above the PMOS cascode's, so the load keeps 0.15 to 0.22 V
 Xref_vcp vcp_raw ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvcp_diode vcp_raw vcp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvcp_diode vcp_raw vcp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vcn, 0.25 uA
 * VGS 0.2 V above the NMOS cascode's over corners, which is the input drain

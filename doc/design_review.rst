@@ -7,8 +7,10 @@ A second review of the same architecture followed the first circuits, and its
 cases (S1 to S3) were checked by simulation. The first circuit missed the
 jitter row, and its review (J1 to J6) and the review of the change that
 followed (C1 to C4) were made from measured noise, capacitances and operating
-points. Each finding is a case that broke or threatened a row, with the change
-it led to and the run that covers it.
+points. The drawn core was reviewed from its extracted netlists (L1 to L6),
+with the wiring on each net summed from the extracted capacitors. Each
+finding is a case that broke or threatened a row, with the change it led to
+and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +216,67 @@ it led to and the run that covers it.
        slowly, so the opposite charge comes back as a few nA inside the
        CSA's linear range.
      - own row ``opposite_edge``, every corner; ``channel_typical``
+   * - L1
+     - The kit's MIM cell, drawn alone, extracts 0.55 fF between its plates
+       beyond the model, and the route from ``in`` to ``out`` added 0.3 fF.
+       With the schematic's 2.09 µm plate the gain at typical fell from 97.0
+       to 86.9 mV/fC (``signoff sim signoff/azul.toml gain``, only
+       ``csa_feedback`` extracted), which would have taken the dispersion to
+       about 300 e-.
+     - breaks a row
+     - Cf is the smallest plate, 2.0 µm square: 9.5 fF by the model and
+       about 10.4 fF extracted.
+     - ``charge_gain``, ``dispersion``, ``linearity``
+   * - L2
+     - CL as drawn. The blocks put 18.9 fF of wiring on ``out``
+       (``csa_amp`` 6.0, ``csa_feedback`` 7.8 of which 0.9 fF is to ``in``
+       and so part of Cf, ``discriminator`` 5.1), and ``channel.spice`` keeps
+       its 5 fF estimate between blocks. The gates on ``out`` are MA with
+       32.4 fF and the discriminator's input device with 46.3 fF at fast
+       (schematic operating point). The first ``csa_feedback`` route alone
+       put 10.5 fF on ``out`` and gave 85.2 ps at fast.
+     - puts a row at risk
+     - Cf over the Krummenacher pair and ``out`` on metal3 along MA's gate
+       line. The jitter estimate at fast is 83.9 ps with all four blocks
+       extracted (``signoff sim signoff/azul.toml jitter --corner fast``),
+       against 83.2 ps on the schematic.
+     - ``jitter``, every corner
+   * - L3
+     - CT as drawn. The blocks put 11.5 fF of wiring on ``in``
+       (``csa_amp`` 3.3, ``csa_feedback`` 7.3, ``injector`` 0.9, of which
+       0.65 fF is the MIM cell's own fringe to its plate), beside the 5 fF
+       estimate in ``channel.spice``, 100 fF of sensor and 13.2 fF of input
+       gate at fast.
+     - puts a row at risk
+     - None needed: the slope at fast is 29.1 mV/ns extracted against
+       31.3 mV/ns on the schematic, and the noise fell with the larger Cf.
+     - ``jitter``, ``phase_margin``
+   * - L4
+     - The discriminator pair's own n-well, about 100 µm² on ``common``,
+       puts 12.1 fF to the substrate on that node, and the interdigitated
+       pair leaves 8.6 fF of wiring on ``load_b``. The first stage is about
+       28 % slower than on the schematic: 41.9 against 32.6 ns at typical
+       for 30 mV of overdrive.
+     - puts a row at risk
+     - None in the circuit. A 1 fC hit stays above the threshold for 50 to
+       72 ns, and the drawn block answers 30 mV of overdrive in 34.4 to
+       49.3 ns over the corners.
+     - own row ``disc_delay``; ``channel_charges`` at 1 fC, every corner
+   * - L5
+     - The 39 load copies are a 4 by 12 array with dummies, and its
+       ``drain_load`` trunks carry 40 fF of wiring (28.8 fF of it to
+       ``vdd``), which lowers the PMOS cascode's source pole.
+     - puts a row at risk
+     - None needed: the amplifier's open-loop unity-gain frequency is 475.7
+       to 570.8 MHz extracted, and the CSA loop keeps 76.3° at fast with
+       150 fF.
+     - own row ``amp_unity``; ``phase_margin``
+   * - L6
+     - The injector's ``rise`` node carries 12.6 fF of wiring against the
+       40 fF of its ramp capacitor (2 fF was estimated), so the plate
+       returns about a quarter more slowly and the timer's margin at slow
+       shrinks.
+     - puts a row at risk
+     - None needed: no edge after ``inj`` falls at slow with the core
+       extracted (``signoff sim signoff/azul.toml opposite --corner slow``).
+     - own rows ``opposite_edge`` and ``test_charge``, every corner

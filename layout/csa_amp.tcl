@@ -142,7 +142,7 @@ draw::device $pfet Xfilter_c $xa_right $yt w 10 l 10 nf 1 guard 1 glc 0
 lassign [draw::bbox Xfilter_c] - - xfc_right ycap_top
 
 # vcp diode
-draw::device $pfet Xvcp_diode $xfc_right $yt w 0.42 l 6 nf 1 guard 1 glc 0
+draw::device $pfet Xvcp_diode $xfc_right $yt w 0.42 l 5.3 nf 1 guard 1 glc 0
 lassign [draw::bbox Xvcp_diode] - - xright yvd_top
 
 # vcn source and diode

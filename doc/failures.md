@@ -134,3 +134,7 @@ The first route brought `out` onto the bottom plate of Cf on metal3, and Magic r
 ## out ran beside the common bus
 
 In the first cut of `csa_feedback`, `out` left MA's gates on a metal2 bus that ran 30 µm along the pair, 0.8 µm from the bus of the pair's common source, to a Cf at the block's edge. The block put 10.5 fF of wiring on `out`. With all four blocks drawn, the jitter estimate at fast was 85.2 ps (`signoff sim signoff/azul.toml jitter --corner fast`), against 83.2 ps on the schematic. Cf now sits over the pair, between the two MA units, `out` runs on metal3 along MA's gate line for 11 µm, and `in` climbs straight from MB's drains to the top plate. The block's wiring on `out` fell to 7.8 fF, of which 0.9 fF is to `in` and so part of Cf, and the same run gives 83.9 ps.
+
+## Reference units that LVS merged and the models did not
+
+The drawn `csa_amp` split its 4/4 µm reference and load reference into two 2/4 µm units each, so that all three references share one unit size and one centroid with the 2/4 µm `vcp` reference. LVS merges parallel units, so it matched. The kit's models bin on finger width, though. The units needed 6 mV more gate voltage for 0.5 µA, the `vcp` reference then drew 0.250 µA instead of 0.221 µA, `vcp` fell by 21 mV, and the load copies, which sit at the edge of saturation, drew 5 % more. The channel took 39.0 µW instead of 37.4 µW (`signoff sim signoff/azul.toml power --corner typical`, extracted against `--schematic`). The schematic now holds the units as drawn, and the `vcp` diode is 0.42/5.3 µm instead of 0.42/6 µm, which puts `vcp` back at 0.598 V at typical. The same run now gives 37.6 µW.
