@@ -38,7 +38,7 @@ trim_dac:
 	$(PYTHON) tools/make_trim_dac.py analog/trim_dac.spice
 
 # every bench at the three corners, the crossing corners, then doc/corners.md
-corners: venv
+corners: venv layout
 	$(PYTHON) tools/make_corners.py --jobs $(JOBS)
 
 # the drawn blocks, each from its own Magic script in its own run folder
