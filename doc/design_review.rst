@@ -237,9 +237,8 @@ and the run that covers it.
        put 10.5 fF on ``out`` and gave 85.2 ps at fast.
      - puts a row at risk
      - Cf over the Krummenacher pair and ``out`` on metal3 along MA's gate
-       line. The jitter estimate at fast is 83.9 ps with all four blocks
-       extracted (``signoff sim signoff/azul.toml jitter --corner fast``),
-       against 83.2 ps on the schematic.
+       line. With all four blocks extracted the jitter estimate at fast is
+       85.5 ps (CI run at cce53cd), against 83.2 ps on the schematic.
      - ``jitter``, every corner
    * - L3
      - CT as drawn. The blocks put 11.5 fF of wiring on ``in``
@@ -248,8 +247,9 @@ and the run that covers it.
        estimate in ``channel.spice``, 100 fF of sensor and 13.2 fF of input
        gate at fast.
      - puts a row at risk
-     - None needed: the slope at fast is 29.1 mV/ns extracted against
-       31.3 mV/ns on the schematic, and the noise fell with the larger Cf.
+     - None needed: the slope at fast is 28.5 mV/ns extracted (CI run at
+       cce53cd) against 31.3 mV/ns on the schematic, and the noise fell
+       from 2.61 to 2.43 mV with the larger Cf.
      - ``jitter``, ``phase_margin``
    * - L4
      - The discriminator pair's own n-well, about 100 µm² on ``common``,
@@ -267,9 +267,9 @@ and the run that covers it.
        ``drain_load`` trunks carry 40 fF of wiring (28.8 fF of it to
        ``vdd``), which lowers the PMOS cascode's source pole.
      - puts a row at risk
-     - None needed: the amplifier's open-loop unity-gain frequency is 475.7
-       to 570.8 MHz extracted, and the CSA loop keeps 76.3° at fast with
-       150 fF.
+     - None needed: the amplifier's open-loop unity-gain frequency is 463.5
+       to 539.4 MHz extracted, and the CSA loop keeps 76.3° at fast with
+       150 fF (CI run at cce53cd).
      - own row ``amp_unity``; ``phase_margin``
    * - L6
      - The injector's ``rise`` node carries 12.6 fF of wiring against the

@@ -23,16 +23,31 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY13
 
 ## Results
 
-The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit @COMMIT@ (@CISECONDS@ for the whole of CI). That run simulates `csa_amp`, `csa_feedback`, `discriminator` and `injector` from their extracted netlists and `trim_dac` from its schematic, with the 5 fF wire estimates on `in` and `out` between the blocks that `analog/channel.spice` keeps until the top level is drawn. Because one block is still a schematic, signoff labels every row "met on the schematic". The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The run ended SIGNOFF OPEN, with only `model_agreement` failing, and both planted faults were caught. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
+The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit cce53cd (14 min 12 s for the whole of CI). That run simulates `csa_amp`, `csa_feedback`, `discriminator` and `injector` from their extracted netlists and `trim_dac` from its schematic, with the 5 fF wire estimates on `in` and `out` between the blocks that `analog/channel.spice` keeps until the top level is drawn. Such a row is tagged "extracted core" below. Because one block is still a schematic, signoff itself labels every row "met on the schematic". The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The run ended SIGNOFF OPEN, with only `model_agreement` failing, and both planted faults were caught. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-@ROWS@
-| model agreement | ≤ 20 % | | | | not built, pending |
-| time walk 1 to 10 fC (stretch) | ≤ 2 ns | | | | not built |
-| dispersion after trim (stretch) | ≤ 80 e- rms | | | | not built |
+| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| jitter at 2 fC | ≤ 100 ps | 69.9 | 59.8 | 85.5 | extracted core | met |
+| charge gain at 2 fC | ≥ 50 mV/fC | 92.4 | 79.7 | 105.1 | extracted core | met |
+| CSA phase margin, 50 / 150 fF | ≥ 60° | 80.3 / 78.0 | 81.8 / 79.9 | 78.8 / 76.3 | extracted core | met |
+| baseline shift, 0 to 15 nA | ≤ 5 mV | 0.30 | 0.23 | 0.37 | extracted core | met |
+| return after 2 fC with 15 nA | ≤ 400 ns | 139.2 | 153.3 | 127.8 | extracted core | met |
+| dispersion before trim, 30 samples | ≤ 300 e- rms | 250.1 |  |  | extracted core | met |
+| power | ≤ 40 µW | 37.6 |  |  | extracted core | met |
+| trim step | 120 to 150 e- | 138.5 to 141.1 |  |  | extracted core | met |
+| trim span, each direction | ≥ 900 e- | 1047, 1048 |  |  | extracted core | met |
+| linearity to 10 fC | ≤ 2 % |  | 0.35 |  | extracted core | met |
+| channel with hit and test charge | 2 edges | 2 |  |  | extracted core | met |
+| channel with one 2 fC hit | 1 edge | 1 | 1 | 1 | extracted core | met |
+| channel at 1, 2 and 10 fC (own row) | 1 edge each | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | extracted core | met |
+| no edge after the injector's falling edge at 10 fC (own row) | 0 edges | 0 | 0 | 0 | extracted core | met |
+| leakage loop phase margin, 0 / 15 nA | ≥ 60° | 86.8 / 86.7 | 87.1 / 86.8 | 86.8 / 86.8 | extracted core | met |
+| start-up with 15 nA | ≤ 100 µs | 64.2 | 67.1 | 60.2 | extracted core | met |
+| model agreement | ≤ 20 % | | | |  | not built, pending |
+| time walk 1 to 10 fC (stretch) | ≤ 2 ns | | | |  | not built |
+| dispersion after trim (stretch) | ≤ 80 e- rms | | | |  | not built |
 
-@NOISE@
+The jitter bench also prints where the noise at `out` comes from. At fast, of 2.43 mV in all (over 28.5 mV/ns), ML gives 1.63 mV, the rest of the Krummenacher network 1.14 mV, the input device 1.09 mV, the 39 CSA load copies 0.70 mV and the cascodes with their bias 0.49 mV. On the schematic (`make corners` at 12612b1) jitter at fast was 83.2 ps, from 2.61 mV over 31.3 mV/ns.
 
 The rows before the layout, on the schematic, are in `doc/corners.md` (`make corners JOBS=6` at commit 12612b1, with the wire estimates of that time). It also holds the crossing corners (ss at -20 °C and ff at 70 °C, each at 1.62 V, with the passives crossed), which were not run again on the extracted core. There, every row was met but two. The 10 fC linearity at ss, -20 °C, 1.62 V with low passives was 1.13 %, inside the 2 % row but above the 1 % that we aim for, so it is listed in `signoff/pending`. The trim steps follow the charge gain, from 110 to 161 e-, while the specification sets them at typical alone.
 
@@ -44,7 +59,10 @@ What is still open is listed in `signoff/pending`, which the test command prints
 
 | Block | Area | Wiring | Own row | Typical | Slow | Fast |
 |---|---|---|---|---|---|---|
-@BLOCKS@
+| `csa_amp` | 1829 µm² | 270 fF | open-loop unity-gain frequency, 80 fF on out (MHz) | 509.8 | 539.4 | 463.5 |
+| `csa_feedback` | 2400 µm² | 324 fF | return current after a large hit (nA) | 27.7 | 26.9 | 28.4 |
+| `discriminator` | 1054 µm² | 130 fF | delay at 30 mV of overdrive (ns) | 41.9 | 49.3 | 34.4 |
+| `injector` | 1211 µm² | 171 fF | test charge at vinj = 0.2 V (fC) | 2.13 | 2.56 | 1.77 |
 
 Matched devices are drawn as common-centroid or interdigitated units with dummies at both ends. That covers the Krummenacher pair (dummy, MA, MB, MB, MA, dummy), the discriminator pair (dummy, A A B B B B A A, dummy) in its own n-well on its common source, and the 39 CSA load copies with their diode in a 4 by 12 array. Cf and Cinj have their bottom plates on the driven side. The layout fault `open_reference_via` (a via left out in `layout/csa_feedback.tcl`) is caught by LVS in `signoff/csa_feedback.toml`.
 

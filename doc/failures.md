@@ -137,4 +137,4 @@ In the first cut of `csa_feedback`, `out` left MA's gates on a metal2 bus that r
 
 ## Reference units that LVS merged and the models did not
 
-The drawn `csa_amp` split its 4/4 µm reference and load reference into two 2/4 µm units each, so that all three references share one unit size and one centroid with the 2/4 µm `vcp` reference. LVS merges parallel units, so it matched. The kit's models bin on finger width, though. The units needed 6 mV more gate voltage for 0.5 µA, the `vcp` reference then drew 0.250 µA instead of 0.221 µA, `vcp` fell by 21 mV, and the load copies, which sit at the edge of saturation, drew 5 % more. The channel took 39.0 µW instead of 37.4 µW (`signoff sim signoff/azul.toml power --corner typical`, extracted against `--schematic`). The schematic now holds the units as drawn, and the `vcp` diode is 0.42/5.3 µm instead of 0.42/6 µm, which puts `vcp` back at 0.598 V at typical. The same run now gives 37.6 µW.
+The drawn `csa_amp` split its 4/4 µm reference and load reference into two 2/4 µm units each, so that all three references share one unit size and one centroid with the 2/4 µm `vcp` reference. LVS merges parallel units, so it matched. The kit's models bin on finger width, though. The units needed 6 mV more gate voltage for 0.5 µA, the `vcp` reference then drew 0.250 µA instead of 0.221 µA, `vcp` fell by 21 mV, and the load copies, which sit at the edge of saturation, drew 5 % more. The channel took 39.0 µW instead of 37.4 µW (`signoff sim signoff/azul.toml power --corner typical`, extracted against `--schematic`). The schematic now holds the units as drawn, and the `vcp` diode is 0.42/5.3 µm instead of 0.42/6 µm, which puts `vcp` back at 0.598 V at typical. The same run now gives 37.6 µW. The jitter estimate at fast had profited from the larger load current, and is 85.5 ps in the CI run at cce53cd.
