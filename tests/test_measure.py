@@ -466,17 +466,10 @@ def test_post_jitter_lists_devices_largest_first_in_both_orders(tmp_path, order)
     assert values == sorted(values, reverse=True)
 
 
-def test_post_jitter_fails_without_its_netlist(tmp_path):
+@pytest.mark.parametrize("name", ["cells.spice", "noise_contributions.txt"])
+def test_post_jitter_fails_without_its_netlist_or_contributions(tmp_path, name):
     jitter_folder(tmp_path)
-    (tmp_path / "cells.spice").unlink()
-    result = run_post(tmp_path, "jitter")
-    assert result.returncode != 0
-    assert result.stdout == ""
-
-
-def test_post_jitter_fails_without_its_contributions(tmp_path):
-    jitter_folder(tmp_path)
-    (tmp_path / "noise_contributions.txt").unlink()
+    (tmp_path / name).unlink()
     result = run_post(tmp_path, "jitter")
     assert result.returncode != 0
     assert result.stdout == ""
