@@ -135,6 +135,39 @@ def settle_time(time, value, final, tolerance, start):
     return float(time[last + 1] - start)
 
 
+def peak_after(time, value, base, start):
+    """Largest excursion of a trace above its baseline after `start`."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    after = time >= start
+    if not after.any():
+        raise MeasureError("the trace ends before the hit")
+    return float(value[after].max() - base)
+
+
+def undershoot(time, value, base, start, tolerance):
+    """Depth below the baseline once a pulse has come back down, and the time
+    from its first to its last point more than `tolerance` below it.
+
+    Returns (depth in the trace's unit, a negative number or zero; seconds).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - base
+    after = np.nonzero(time >= start)[0]
+    if not after.size:
+        raise MeasureError("the trace ends before the hit")
+    peak = after[np.argmax(value[after])]
+    down = peak + np.nonzero(value[peak:] <= 0)[0]
+    if not down.size:
+        raise MeasureError("the pulse does not come back to its baseline")
+    tail = value[down[0]:]
+    low = np.nonzero(tail < -tolerance)[0]
+    if low.size and low[-1] == tail.size - 1:
+        raise MeasureError("the trace ends below the baseline")
+    below = float(time[down[0] + low[-1]] - time[down[0] + low[0]]) if low.size else 0.0
+    return float(min(tail.min(), 0.0)), below
+
+
 def inl_percent(charges, peaks):
     """Largest deviation of the peaks from their least-squares line, in
     percent of the peak at the largest charge."""

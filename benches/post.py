@@ -42,26 +42,30 @@ def read_value(path, name):
     raise measure.MeasureError(f"{path}: no {name}")
 
 
-def jitter(folder):
+def jitter_figures(folder):
+    """The transistor estimate and its noise groups, as {name: value}."""
     frequency, density = measure.read_columns(folder / "noise.txt", 2)
     time, out = measure.read_columns(folder / "edge.txt", 2)
     threshold = read_value(folder / "levels.txt", "threshold")
     start = read_value(folder / "levels.txt", "thit")
     noise = measure.integrated_rms(frequency, density)
     _, slope = measure.crossing(time, out, threshold, "rise", start)
-    jitter_ps = measure.jitter_ps(noise, slope)
 
     devices = measure.read_noise_contributions(folder / "noise_contributions.txt")
     gates = measure.read_gate_nets(folder / "cells.spice")
     groups = measure.group_noise(devices, NOISE_GROUPS, OTHER_NOISE, NOISE_BLOCKS, gates)
     write_device_noise(folder / "noise_devices.csv", devices, gates)
 
-    print(f"noise_uv = {noise * 1e6:.4g}")
-    print(f"noise_devices_uv = {measure.root_sum_square(devices.values()) * 1e6:.4g}")
-    for name, rms in groups.items():
-        print(f"{name} = {rms * 1e6:.4g}")
-    print(f"slope_mv_ns = {slope * 1e-6:.4g}")
-    print(f"jitter_ps = {jitter_ps:.4g}")
+    figures = {"noise_uv": noise * 1e6, "noise_devices_uv": measure.root_sum_square(devices.values()) * 1e6}
+    figures.update({name: rms * 1e6 for name, rms in groups.items()})
+    figures["slope_mv_ns"] = slope * 1e-6
+    figures["jitter_ps"] = measure.jitter_ps(noise, slope)
+    return figures
+
+
+def jitter(folder):
+    for name, value in jitter_figures(folder).items():
+        print(f"{name} = {value:.4g}")
 
 
 def write_device_noise(path, devices, gates):
@@ -110,6 +114,19 @@ def recovery(folder):
     print(f"return_ns = {measure.settle_time(time, out, base, 5e-3, start) * 1e9:.4g}")
 
 
+def response(folder):
+    """Peak, and how far and how long out stays below its baseline once the
+    hit has returned."""
+    time, out = measure.read_columns(folder / "out.txt", 2)
+    base = read_value(folder / "levels.txt", "base")
+    start = read_value(folder / "levels.txt", "thit")
+    peak = measure.peak_after(time, out, base, start)
+    lowest, below = measure.undershoot(time, out, base, start, 1e-3)
+    print(f"peak_mv = {peak * 1e3:.4g}")
+    print(f"baseline_low_mv = {lowest * 1e3:.4g}")
+    print(f"baseline_low_us = {below * 1e6:.4g}")
+
+
 def startup(folder):
     time, out = measure.read_columns(folder / "out.txt", 2)
     print(f"settle_us = {measure.settle_time(time, out, out[-1], 5e-3, 0.0) * 1e6:.4g}")
@@ -146,6 +163,8 @@ def main(argv):
         recovery(folder)
     elif bench == "startup":
         startup(folder)
+    elif bench == "response":
+        response(folder)
     elif bench == "linearity":
         linearity(folder)
     elif bench == "trimdac":
