@@ -3,6 +3,7 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 JOBS ?= 2
+CORNER ?= typical
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -56,7 +57,16 @@ pictures: doc/layout.png
 doc/layout.png: $(LAYOUT_BLOCKS:%=build/layout/%.gds) tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $@ $(filter %.gds,$^)
 
-model datasheet:
+# block simulations, the model and its trim search over the 30 mismatch
+# samples, at one corner
+model: venv layout
+	@echo "make model: block simulations, the model and the transistor jitter estimate at $(CORNER), about 3 minutes"
+	signoff sim signoff/azul.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	@echo "make model: trim search over 30 mismatch samples at $(CORNER), about 5 minutes on 8 cores"
+	signoff sim signoff/azul.toml trim --corner $(CORNER) --out build/model/$(CORNER)-trim
+	$(PYTHON) tools/model_report.py build/model/$(CORNER)/spec/model/$(CORNER) build/model/$(CORNER)-trim/spec/trim
+
+datasheet:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

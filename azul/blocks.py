@@ -75,15 +75,18 @@ def expand(path):
     return lines
 
 
-def write_deck(source, folder, header, netlist, params=None):
+def write_deck(source, folder, header, netlist, params=None, variables=None):
     """The deck with the corner's header and cells after its title line, its
-    own includes written in, and parameters before its control section."""
+    own includes written in, parameters before its control section and
+    control variables at its start."""
     lines = expand(source)
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         if line.strip().lower() == ".control" and params:
             out.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
         out.append(line)
+        if line.strip().lower() == ".control" and variables:
+            out += [f"set {name} = {value}" for name, value in variables.items()]
     deck = Path(folder) / Path(source).name
     deck.write_text("\n".join(out) + "\n")
     return deck
@@ -254,6 +257,17 @@ def noise_groups(path, netlist, block, subcircuit, groups, other):
     return frequency, densities
 
 
+def read_trips(path):
+    """Trip point of every code from the trim_dac deck's five codes."""
+    codes, trips = read_pairs(path, "code vtrip")
+    if len(set(codes)) != len(codes):
+        raise BlockError(f"{path}: a code is listed twice")
+    try:
+        return model.dac_trips(dict(zip(codes.astype(int).tolist(), trips)))
+    except model.ModelError as error:
+        raise BlockError(f"{path}: {error}") from None
+
+
 def wire_capacitances(path=ROOT / "analog" / "channel.spice"):
     """The channel's wire estimates between blocks, as {net: F}."""
     wires = {}
@@ -314,9 +328,7 @@ def read_parameters(folder, netlist):
     overdrive, delay = read_pairs(folder / "discriminator_delay.txt", "overdrive delay")
     _, stage2 = read_pairs(folder / "discriminator_stage2.txt", "overdrive stage2")
 
-    codes, trips = read_pairs(folder / "trim_dac_codes.txt", "code vtrip")
-    if list(codes) != list(range(16)):
-        raise BlockError("trim_dac_codes.txt: expected codes 0 to 15 in order")
+    trips = read_trips(folder / "trim_dac_codes.txt")
 
     injector_in = taken(read_table(folder / "injector_drive_in.txt"), "vin")
     _, injector_noise = noise_groups(folder / "injector_noise.txt", netlist, "xinjector", "injector",

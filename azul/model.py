@@ -298,6 +298,27 @@ def baseline_after(channel, charge=10e-15, tolerance=1e-3):
     return float(shift), float(settling), float(lasting)
 
 
+MID_CODE = 8
+BIT_CODES = (9, 10, 12, 0)
+
+
+def dac_trips(measured):
+    """Trip point of each of the 16 codes from the mid code and the four codes
+    that differ from it in one bit, as the DAC's bits add.
+
+    measured maps codes 8, 9, 10, 12 and 0 to their trip points in V.
+    """
+    if sorted(measured) != sorted((MID_CODE,) + BIT_CODES):
+        raise ModelError("expected the trips of codes 0, 8, 9, 10 and 12")
+    middle = measured[MID_CODE]
+    weights = [measured[code] - middle for code in BIT_CODES]
+    trips = []
+    for code in range(16):
+        flipped = [(code >> bit & 1) != (MID_CODE >> bit & 1) for bit in range(4)]
+        trips.append(middle + sum(weight for weight, on in zip(weights, flipped) if on))
+    return np.array(trips)
+
+
 def trim_shifts_e(trips, gain):
     """Threshold shift of each code from mid-scale, in electrons.
 

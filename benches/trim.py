@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from azul import blocks, model  # noqa: E402
 
-MID_CODE = 8
+MID_CODE = model.MID_CODE
 TRIALS = 3
 
 
@@ -25,14 +25,18 @@ def nominal_header(header, folder):
     return path
 
 
-def trial(code, folder, header, netlist):
-    """Threshold offset of this sample at one code, in electrons, and its gain."""
+def trial(code, folder, header, netlist, gain=0, center=0.0, half=0.025, steps=12):
+    """Static trip of this sample at one code, by bisection of vth over
+    center +- half around the baseline; gain 0 measures it in the same run."""
     run = Path(folder) / f"code{code}"
     run.mkdir(exist_ok=True)
-    deck = blocks.write_deck(ROOT / "benches" / "trim.sp", run, header, netlist, {"code": code})
+    variables = {"gain": gain, "center": center, "half": half, "steps": steps}
+    deck = blocks.write_deck(ROOT / "benches" / "trim.sp", run, header, netlist, {"code": code}, variables)
     blocks.run_ngspice(deck, run)
     values = blocks.read_values(run / "trial.txt")
-    return values["threshold_e"], values["gain"]
+    if values.get("bracketed") != 1:
+        raise blocks.BlockError(f"code {code}: the trip is not within {center:+.4f} +- {half} V of the baseline")
+    return values
 
 
 def main():
@@ -42,21 +46,24 @@ def main():
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     blocks.run_block("trim_dac", model_folder, nominal_header(header, folder), netlist)
-    _, trips = blocks.read_pairs(model_folder / "trim_dac_codes.txt", "code vtrip")
+    trips = blocks.read_trips(model_folder / "trim_dac_codes.txt")
 
-    measured = {}
-    before, gain = trial(MID_CODE, folder, header, netlist)
-    measured[MID_CODE] = before
+    # A later trial only searches a few millivolts around the trip that the
+    # model expects, since the first has measured the offset and the gain.
+    first = trial(MID_CODE, folder, header, netlist)
+    gain = first["gain"]
     shifts = model.trim_shifts_e(trips, gain)
+    measured = {MID_CODE: first["threshold_e"]}
     code = MID_CODE
     while len(measured) < TRIALS:
         code = model.trim_code(measured[code] - shifts[code], shifts)
         if code in measured:
             break
-        measured[code], _ = trial(code, folder, header, netlist)
+        expected = first["vtrip"] + trips[code] - trips[MID_CODE] - first["base"]
+        measured[code] = trial(code, folder, header, netlist, gain, expected, 0.004, 9)["threshold_e"]
 
     best = min(measured, key=lambda chosen: abs(measured[chosen]))
-    print(f"threshold_before_e = {before:.4g}")
+    print(f"threshold_before_e = {measured[MID_CODE]:.4g}")
     print(f"trials = {len(measured)}")
     print(f"code = {best}")
     print(f"threshold_e = {measured[best]:.4g}")

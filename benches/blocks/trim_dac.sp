@@ -1,4 +1,4 @@
-* azul-tock trim_dac on the discriminator that it loads: threshold against code
+* azul-tock trim_dac on the discriminator that it loads: the threshold's weight of each bit
 .include ../defaults.spice
 
 Vdd vdd 0 {vdd}
@@ -22,9 +22,10 @@ let base = v(out)
 set supply = "$&supply"
 set base = "$&base"
 
-* static trip of each code with out at vbl, by bisection of vth
+* static trip at mid-scale and with each bit flipped from it, by bisection
+* of vth with out at vbl
 echo "code vtrip" > trim_dac_codes.txt
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code 8 9 10 12 0
   alterparam code = $code
   reset
   let low = $base - 0.04
