@@ -146,6 +146,51 @@ def test_a_trace_that_ends_outside_the_band_has_not_settled():
         measure.settle_time(time, np.full_like(time, 0.41), 0.4, 5e-3, 0.0)
 
 
+# peak and undershoot
+
+def pulse_with_undershoot():
+    """0.4 V baseline, a 100 mV pulse from 10 ns to 60 ns, then 2 mV below
+    the baseline from 100 ns to 300 ns with 20 ns ramps, on a 1 ns grid."""
+    time = np.arange(1001) * 1e-9
+    corners_ns = [0, 10, 30, 60, 80, 100, 300, 320, 1000]
+    corners_v = [0, 0, 0.1, 0, 0, -2e-3, -2e-3, 0, 0]
+    value = 0.4 + np.interp(time * 1e9, corners_ns, corners_v)
+    return time, value
+
+
+def test_peak_and_undershoot_of_a_known_pulse():
+    time, value = pulse_with_undershoot()
+    assert measure.peak_after(time, value, 0.4, 5e-9) == pytest.approx(0.1, rel=1e-9)
+    depth, below = measure.undershoot(time, value, 0.4, 5e-9, 0.7e-3)
+    assert depth == pytest.approx(-2e-3, rel=1e-9)
+    # more than 0.7 mV down from 88 ns to 312 ns
+    assert below == pytest.approx(224e-9, rel=1e-9)
+
+
+def test_a_pulse_without_undershoot_has_none():
+    time, value = pulse_with_undershoot()
+    value = np.maximum(value, 0.4)
+    assert measure.undershoot(time, value, 0.4, 5e-9, 0.7e-3) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda value: np.where(np.arange(value.size) > 200, value.min(), value),
+    lambda value: np.where(np.arange(value.size) > 45, 0.42, value),
+], ids=["ends_below", "never_returns"])
+def test_a_trace_that_ends_below_or_never_returns_is_refused(damage):
+    time, value = pulse_with_undershoot()
+    with pytest.raises(MeasureError):
+        measure.undershoot(time, damage(value), 0.4, 5e-9, 0.7e-3)
+
+
+def test_a_trace_that_ends_before_the_hit_is_refused():
+    time, value = pulse_with_undershoot()
+    with pytest.raises(MeasureError):
+        measure.peak_after(time, value, 0.4, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.undershoot(time, value, 0.4, 2e-6, 0.7e-3)
+
+
 # linearity
 
 DEVIATION = np.array([0.5, 0.5, -2.5, 1.5])
