@@ -146,6 +146,8 @@ def read_pairs(path, header):
             first, second = (float(word) for word in line.split())
         except ValueError:
             raise BlockError(f"{path}:{number}: not two numbers") from None
+        if not (math.isfinite(first) and math.isfinite(second)):
+            raise BlockError(f"{path}:{number}: not two numbers")
         rows.append((first, second))
     if len(rows) < 2:
         raise BlockError(f"{path}: fewer than two rows")
@@ -213,6 +215,8 @@ def pole(frequency, transconductance, coupling, band=POLE_BAND_HZ):
     """Single pole that fits gm(f) after the in-out capacitance is taken off."""
     frequency = np.real(frequency)
     inside = (frequency >= band[0]) & (frequency <= band[1])
+    if not inside.any():
+        raise BlockError("the sweep has no point in the pole band")
     lagging = transconductance[inside] + 2j * np.pi * frequency[inside] * coupling
     ratio = -np.imag(lagging) / np.real(lagging)
     if np.any(ratio <= 0):
@@ -409,6 +413,8 @@ def channel_from(values, source="parameters"):
     try:
         scalar = {name: float(values[name]) for name in scalars}
         array = {name: np.array(values[name], dtype=float) for name in arrays}
+        if any(table.ndim != 1 for table in array.values()):
+            raise ValueError
         noise = {tuple(key.split(":", 1)): np.array(density, dtype=float)
                  for key, density in values["noise"].items()}
     except (TypeError, ValueError, AttributeError):

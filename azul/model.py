@@ -76,13 +76,24 @@ class Channel:
         for name in ("go", "g_in", "gm_ml", "ga", "x_return", "gx"):
             if not np.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not a number")
-        if self.frequency is None or len(self.frequency) < 2 or np.any(np.diff(self.frequency) <= 0):
+        frequency = np.asarray(self.frequency, dtype=float)
+        if frequency.ndim != 1 or frequency.size < 2 or not np.all(np.isfinite(frequency)) \
+                or np.any(np.diff(frequency) <= 0):
             raise ModelError("the noise densities need an increasing frequency grid")
         if not self.noise:
             raise ModelError("no noise density")
         for key, density in self.noise.items():
-            if np.shape(density) != np.shape(self.frequency) or np.any(np.asarray(density) < 0):
+            density = np.asarray(density, dtype=float)
+            if density.shape != frequency.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
                 raise ModelError(f"noise density {key} does not fit the frequency grid")
+        tables = (self.overdrive, self.delay, self.stage2)
+        if any(np.ndim(table) != 1 or np.size(table) < 2 for table in tables) \
+                or len({np.size(table) for table in tables}) != 1:
+            raise ModelError("the discriminator's delays need one value for each overdrive")
+        if np.ndim(self.trip) != 1 or np.size(self.trip) != 16:
+            raise ModelError("expected a trip point for each of the 16 codes")
+        if not all(np.all(np.isfinite(table)) for table in tables + (self.trip,)):
+            raise ModelError("the discriminator's tables hold a value that is not a number")
 
 
 NODES = ("in", "out", "x")
@@ -323,8 +334,8 @@ def trim_shifts_e(trips, gain):
     """Threshold shift of each code from mid-scale, in electrons.
 
     trips are the discriminator's static trip points in V against code and
-    gain is in V/C. A lower trip fires on a smaller charge, and mid-scale is
-    halfway between codes 7 and 8.
+    gain is in V/C. A lower trip point needs a larger charge to fire, so its
+    shift is positive. Mid-scale is halfway between codes 7 and 8.
     """
     trips = np.asarray(trips, dtype=float)
     if trips.shape != (16,) or not np.all(np.isfinite(trips)):

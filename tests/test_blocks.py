@@ -88,8 +88,6 @@ def test_a_garbled_parameter_file_is_refused(tmp_path, damage):
         blocks.load(saved(tmp_path, values))
 
 
-@pytest.mark.xfail(strict=True, reason="Channel.check lets NaN through: np.diff(frequency) <= 0 and density < 0 "
-                                       "are both False on NaN (model.py lines 79 and 84)")
 @pytest.mark.parametrize("name", ["frequency", "noise"])
 def test_a_nan_in_the_noise_grid_or_a_density_is_refused(tmp_path, name):
     values = parameters()
@@ -101,8 +99,6 @@ def test_a_nan_in_the_noise_grid_or_a_density_is_refused(tmp_path, name):
         blocks.load(saved(tmp_path, values))
 
 
-@pytest.mark.xfail(strict=True, reason="channel_from turns null into a 0-d array without a shape check, and "
-                                       "Channel.check then raises TypeError on len(frequency) (model.py line 79)")
 def test_a_noise_grid_that_is_not_a_list_is_refused(tmp_path):
     values = parameters()
     values["frequency"] = None
@@ -149,8 +145,6 @@ def test_a_missing_or_garbled_pair_file_is_refused(tmp_path, text):
         blocks.read_pairs(path, "overdrive delay")
 
 
-@pytest.mark.xfail(strict=True, reason="read_pairs takes nan and inf as numbers, unlike read_values and "
-                                       "read_table (blocks.py line 143 has no isfinite check)")
 def test_a_pair_file_with_nan_is_refused(tmp_path):
     (tmp_path / "codes.txt").write_text("code vtrip\n0 0.4177\n1 nan\n2 0.4135\n")
     with pytest.raises(BlockError):
@@ -231,8 +225,6 @@ def test_a_gm_without_lag_has_no_pole():
 
 
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
-@pytest.mark.xfail(strict=True, reason="pole returns the median of an empty slice, nan, when the sweep has no "
-                                       "point in the pole band (blocks.py line 217)")
 def test_a_sweep_that_misses_the_pole_band_is_refused():
     frequency = np.geomspace(1e3, 10e6, 41)
     with pytest.raises(BlockError):
