@@ -1,0 +1,142 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+CORNERS = ["typical", "slow", "fast"]
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write_values(path, lines):
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def report(*items, notes=()):
+    return {"checks": {"spec": {"items": [{"name": name, "status": status} for name, status in items],
+                                "notes": list(notes)}}}
+
+
+# missing and garbled inputs
+
+@pytest.mark.parametrize("read", [
+    lambda path: datasheet.read_values(path),
+    lambda path: datasheet.read_json(path),
+    lambda path: datasheet.read_named(path, ["jitter_ps"]),
+    lambda path: datasheet.response_trace(path.parent),
+])
+def test_a_missing_input_fails_with_its_name(tmp_path, read):
+    path = tmp_path / "out.txt"
+    with pytest.raises(DatasheetError, match=str(path.parent)):
+        read(path)
+
+
+def test_a_missing_name_fails_with_the_file_and_the_name(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("noise_uv = 2023\nslope_mv_ns = 28.94\n")
+    with pytest.raises(DatasheetError, match=rf"{path}: no jitter_ps"):
+        datasheet.read_named(path, ["noise_uv", "jitter_ps"])
+
+
+def test_a_name_among_other_lines_is_found(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Circuit: dispersion\nthreshold = 0.43\nthreshold_e = -3.695922657e+01\nvdd#branch = 0\n")
+    assert datasheet.read_named(path, ["threshold_e"]) == {"threshold_e": pytest.approx(-36.95922657)}
+
+
+def test_a_garbled_value_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["jitter,typical,69.9x,ps,schematic"])
+    with pytest.raises(DatasheetError, match="jitter is not a number"):
+        datasheet.read_values(path)
+
+
+def test_a_model_figure_that_is_not_there_fails(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps({"jitter_ps": 74.2}))
+    with pytest.raises(DatasheetError, match="no walk_ns"):
+        datasheet.read_figures(path, ["jitter_ps", "walk_ns"])
+
+
+# values.csv
+
+def test_values_are_read_into_their_corner_point_and_statistic(tmp_path):
+    path = write_values(tmp_path / "values.csv", [
+        "phase_margin,slow csens=150f,79.87,deg,schematic",
+        'dispersion,"typical, sigma of 30 samples",250.06,e-,schematic',
+        "amp_unity,fast,463.5,MHz,layout",
+    ])
+    margin, dispersion, unity = datasheet.read_values(path)
+    assert (margin["corner"], margin["point"], margin["statistic"], margin["value"]) == ("slow", "csens=150f", "", 79.87)
+    assert (dispersion["corner"], dispersion["point"], dispersion["statistic"]) == ("typical", "", "sigma of 30 samples")
+    assert (unity["corner"], unity["netlist"]) == ("fast", "layout")
+
+
+def test_a_value_lands_in_the_column_of_its_corner(tmp_path):
+    path = write_values(tmp_path / "values.csv", [
+        "jitter,fast,85.45,ps,schematic",
+        "jitter,typical,69.92,ps,schematic",
+        "jitter,slow,59.78,ps,schematic",
+    ])
+    config = {"spec": [{"name": "jitter", "figure": "jitter.jitter_ps", "max": 100, "unit": "ps"}]}
+    lines, _ = datasheet.table_rows(config, datasheet.read_values(path), report(("jitter", "pass")),
+                                    tmp_path / "report.json", path, CORNERS)
+    assert lines[0]["cells"] == {"typical": "69.9", "slow": "59.8", "fast": "85.5"}
+    assert lines[0]["limit"] == "≤ 100 ps"
+    assert lines[0]["status"] == "met"
+
+
+def test_each_point_gets_its_own_line(tmp_path):
+    path = write_values(tmp_path / "values.csv", [
+        f"phase_margin,{corner} csens={csens},{margin},deg,schematic"
+        for corner in CORNERS for csens, margin in (("50f", 80), ("150f", 78))
+    ])
+    config = {"spec": [{"name": "phase_margin", "figure": "loop.phase_margin_deg", "min": 60, "unit": "deg"}]}
+    lines, _ = datasheet.table_rows(config, datasheet.read_values(path), report(("phase_margin", "pass")),
+                                    tmp_path / "report.json", path, CORNERS)
+    assert [line["label"] for line in lines] == ["CSA phase margin, 50 fF of sensor", "CSA phase margin, 150 fF of sensor"]
+    assert lines[1]["cells"]["fast"] == "78.0"
+
+
+def test_a_corner_without_its_value_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["jitter,typical,69.92,ps,schematic", "jitter,fast,85.45,ps,schematic"])
+    config = {"spec": [{"name": "jitter", "figure": "jitter.jitter_ps", "max": 100, "unit": "ps"}]}
+    with pytest.raises(DatasheetError, match=rf"{path}: no value of the row jitter at slow"):
+        datasheet.table_rows(config, datasheet.read_values(path), report(("jitter", "pass")),
+                             tmp_path / "report.json", path, CORNERS)
+
+
+def test_a_row_named_for_fewer_corners_leaves_the_others_out(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["power,typical,37.6,uW,schematic"])
+    config = {"spec": [{"name": "power", "figure": "power.power_uw", "max": 40, "unit": "uW",
+                        "corners": ["typical"]}]}
+    lines, _ = datasheet.table_rows(config, datasheet.read_values(path), report(("power", "fail")),
+                                    tmp_path / "report.json", path, CORNERS)
+    assert lines[0]["cells"] == {"typical": "37.6", "slow": "–", "fast": "–"}
+    assert lines[0]["status"] == "not met"
+
+
+# tags
+
+@pytest.mark.parametrize("figure, netlist, schematic, tag", [
+    ("model.walk_ns", "schematic", {"trim_dac"}, "model"),
+    ("model.agreement_pct", "schematic", {"trim_dac"}, "model against extracted core"),
+    ("trim.threshold_e", "schematic", {"trim_dac"}, "extracted core, codes from the model"),
+    ("jitter.jitter_ps", "schematic", {"trim_dac"}, "extracted core"),
+    ("jitter.jitter_ps", "schematic", {"trim_dac", "csa_amp"}, "schematic"),
+    ("amp_unity.unity_mhz", "layout", set(), "extracted"),
+])
+def test_tag_of_each_kind_of_row(figure, netlist, schematic, tag):
+    assert datasheet.row_tag({"name": "row", "figure": figure}, netlist, schematic) == tag
+
+
+def test_the_schematic_cells_come_from_the_run_notes():
+    run = report(notes=["trim_dac: simulated from the SPICE netlist, with no layout extracted",
+                        "power: the specification bounds power at the typical corner alone"])
+    assert datasheet.schematic_cells(run) == {"trim_dac"}
