@@ -56,8 +56,19 @@ pictures: doc/layout.png
 doc/layout.png: $(LAYOUT_BLOCKS:%=build/layout/%.gds) tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $@ $(filter %.gds,$^)
 
-model datasheet:
+model:
 	@echo "make $@: not built yet"; exit 1
+
+# doc/datasheet.md and its plots from the finished runs in build/signoff. With
+# no run there yet, make test comes first: it draws the layout and runs every
+# configuration. A run that fails a row still gets its datasheet, which shows the
+# verdict. The two signoff sim runs add curves that the full run leaves out.
+datasheet: venv
+	test -f build/signoff/azul/report.json || $(MAKE) test || echo "make datasheet: make test failed, see its verdict"
+	signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f -j $(JOBS) --out build/datasheet/response
+	signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f -j $(JOBS) --out build/datasheet/jitter
+	$(PYTHON) tools/datasheet.py --run-name "signoff run of signoff/azul.toml and the four block configurations, \
+	at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"
 
 clean:
 	rm -rf build $(VENV)
