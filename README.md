@@ -84,7 +84,7 @@ make test       # the layout, measurement tests, each drawn block's signoff run,
 make corners JOBS=6   # every bench at the three corners, the 30 mismatch samples and the crossing corners, into doc/corners.md
 ```
 
-Each makes a Python virtual environment in `.venv` first (numpy and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took about 25 minutes with six jobs before the layout. `make model` and `make datasheet` are not built yet. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
+Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took about 25 minutes with six jobs before the layout. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds two short `signoff sim` runs at typical for its curves. `make model` is not built yet. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
 
 The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2 V) of electron polarity on `in`, and its falling edge takes the charge back slowly, as a few nA over about 2 µs. `inj` must therefore stay low for at least 4 µs before the next test charge.
 
@@ -100,4 +100,5 @@ The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2
 | `tools/make_corners.py`, `corners/crossings.toml` | `make corners` and its crossing corners, which write `doc/corners.md` |
 | `layout/` | one Magic script per drawn block, and `draw.tcl`, the helpers they share |
 | `tools/layout_png.py` | `make pictures`, which draws `doc/layout.png` from the built layout |
+| `tools/datasheet.py` | `make datasheet`, which writes `doc/datasheet.md` and its plots from finished runs |
 | `tests/faults/` | planted faults, each a patch applied to a copy |
