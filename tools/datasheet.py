@@ -622,7 +622,7 @@ def collect(args, log=print):
     rows, pending = table_rows(config, values, report, report_path, values_path, corners)
 
     data = {"config": config, "corners": corners, "report": report, "rows": rows, "pending": pending,
-            "schematic": schematic_cells(report), "changed": set(changed_inputs(report))}
+            "schematic": schematic_cells(report), "changed": set(changed_inputs(report)), "mixed": []}
 
     # drawn blocks
     data["blocks"] = []
@@ -651,8 +651,7 @@ def collect(args, log=print):
         channel_layouts = layout_hashes(report)
         for gds, digest in layout_hashes(block_report).items():
             if gds in channel_layouts and channel_layouts[gds] != digest:
-                raise DatasheetError(f"{folder / 'report.json'} and {report_path} were run on different "
-                                     f"layouts of {gds}")
+                data["mixed"].append(name)
 
     # jitter, model and baseline at each corner
     data["jitter"] = {corner: run.jitter(corner) for corner in corners}
@@ -697,6 +696,8 @@ def collect(args, log=print):
 
     for name in sorted(data["changed"]):
         log(f"note: {name} differs from the file that the run read")
+    for name in data["mixed"]:
+        log(f"note: the runs of {name} and of the channel read different GDS files")
     require(args.layout, "make pictures")
     data["wires"] = blocks.wire_capacitances()
     data["channel"] = run.parameters(typical)
@@ -770,6 +771,9 @@ def write_datasheet(data, curves, groups, args):
     if data["changed"]:
         text += ["Note that the run read other versions of these files than the ones in this tree: "
                  + ", ".join(f"`{name}`" for name in sorted(data["changed"])) + ".", ""]
+    if data["mixed"]:
+        text += ["Note that the block runs of " + ", ".join(f"`{name}`" for name in data["mixed"])
+                 + " read other GDS files than the channel's run, so they may come from another layout.", ""]
     if data["schematic"] == {"trim_dac"}:
         text += ["Note that signoff's own tables (`spec/table.md` and `spec/values.csv`) call every channel row "
                  "\"schematic\". They do so only because `trim_dac` is not drawn yet and is simulated from its "
@@ -819,8 +823,10 @@ def write_datasheet(data, curves, groups, args):
                               f"{model_data[corner]['agreement_pct']:.1f}"] for corner in corners]), ""]
     charges = sorted(data["jitter_points"])
     model_at = {charge: float(np.interp(charge, MODEL_JITTER_CHARGES_FC, curves["jitter"])) for charge in charges}
-    text += [f"Against charge, at {typical}, the estimate falls as the slope grows. The transistor points come "
-             "from the jitter bench at each charge, with the threshold still at 2,000 e-.", "",
+    text += [f"Against charge, at {typical}, the estimate falls as the slope at the threshold grows. The "
+             "threshold stays at 2,000 e-. The transistor point at 2 fC is the run's own, and those at 1, 5 and "
+             "10 fC come from the jitter bench run again at each charge by `make datasheet`. The specification's "
+             "jitter row applies at 2 fC alone.", "",
              markdown_table(["Charge (fC)", "Transistor, extracted core (ps)", "Model (ps)"],
                             [[f"{charge:g}", f"{data['jitter_points'][charge]:.1f}", f"{model_at[charge]:.1f}"]
                              for charge in charges]), "",
