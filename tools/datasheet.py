@@ -68,6 +68,7 @@ NOISE_GROUPS = [
 ]
 
 RESPONSE_CHARGES = ("1f", "2f", "10f")
+RESPONSE_FIGURES = ["peak_mv", "baseline_low_mv", "baseline_low_us"]
 JITTER_CHARGES = ("1f", "5f", "10f")
 MODEL_JITTER_CHARGES_FC = (1, 1.5, 2, 3, 4, 5, 6, 7, 8, 9, 10)
 MODEL_WALK_CHARGES_FC = (1, 1.5, 2, 3, 4, 5, 6, 7, 8, 10)
@@ -359,10 +360,6 @@ class ChannelRun:
             return blocks.load(path)
         except model.ModelError as error:
             raise DatasheetError(str(error)) from None
-
-    def response(self, corner):
-        return read_named(self.bench("response", corner) / "post.log",
-                          ["peak_mv", "baseline_low_mv", "baseline_low_us"], "the response bench")
 
     def trips(self):
         path = require(self.bench("trimdac", self.corners[0]) / "trips.txt", "the trimdac bench")
@@ -656,7 +653,6 @@ def collect(args, log=print):
     # jitter, model and baseline at each corner
     data["jitter"] = {corner: run.jitter(corner) for corner in corners}
     data["model"] = {corner: run.model(corner) for corner in corners}
-    data["response"] = {corner: run.response(corner) for corner in corners}
     for corner in corners:
         ours, theirs = data["jitter"][corner]["jitter_ps"], data["model"][corner]["transistor_jitter_ps"]
         if not math.isclose(ours, theirs, rel_tol=0.01):
@@ -685,9 +681,15 @@ def collect(args, log=print):
     # transistor points at typical, the 2 fC one from the run itself
     typical = corners[0]
     data["traces"] = {}
+    data["response"] = {}
     for charge in RESPONSE_CHARGES:
         folder = Path(args.extra) / "response" / "spec" / "response" / f"{typical}_qhit_{charge}"
+        data["response"][charge] = read_named(folder / "post.log", RESPONSE_FIGURES, "signoff sim response")
         data["traces"][charge] = response_trace(folder)
+    data["large"] = {typical: data["response"]["10f"]}
+    for corner in corners[1:]:
+        folder = Path(args.extra) / "response_corners" / "spec" / "response" / corner
+        data["large"][corner] = read_named(folder / "post.log", RESPONSE_FIGURES, "signoff sim response")
     data["jitter_points"] = {2.0: data["jitter"][typical]["jitter_ps"]}
     for charge in JITTER_CHARGES:
         folder = Path(args.extra) / "jitter" / "spec" / "jitter" / f"{typical}_qhit_{charge}"
@@ -742,7 +744,7 @@ def write_datasheet(data, curves, groups, args):
     transistor, modelled = groups
     report = data["report"]
     model_data = data["model"]
-    response = data["response"]
+    large = data["large"]
     wires = " and ".join(f"{capacitance * 1e15:g} fF on `{net}`" for net, capacitance in data["wires"].items())
     text = [f"<!-- {GENERATED} -->", "", "# azul-tock datasheet", "", INTRODUCTION, "", "```",
             block_diagram(args.readme), "```", ""]
@@ -844,53 +846,54 @@ def write_datasheet(data, curves, groups, args):
 
     # model
     rows = [
-        ("ENC (e- rms)", "enc_e", "{:.0f}"),
-        ("charge gain (mV/fC)", "gain_mv_fc", "{:.1f}"),
+        ("ENC (e- rms)", "enc_e", "{:.0f}", 1),
+        ("charge gain (mV/fC)", "gain_mv_fc", "{:.1f}", 1),
         ("noise at `out` (mV rms)", "noise_uv", "{:.2f}", 1e-3),
-        ("slope at the threshold, 2 fC (mV/ns)", "slope_mv_ns", "{:.1f}"),
-        ("jitter at 2 fC, estimate (ps)", "jitter_ps", "{:.1f}"),
-        ("time walk 1 to 10 fC (ns)", "walk_ns", "{:.1f}"),
-        ("baseline shift after 10 fC (mV)", "baseline_low_mv", "{:.1f}"),
-        ("time constant of its return (µs)", "baseline_settling_us", "{:.2f}"),
-        ("time more than 1 mV low after 10 fC (µs)", "baseline_low_us", "{:.2f}"),
-    ]
-    model_rows = []
-    for label, key, form, *scale in rows:
-        model_rows.append([label, "model"] + [form.format(model_data[c][key] * (scale[0] if scale else 1))
-                                              for c in corners])
-    model_rows += [
-        ["10 fC peak above the baseline (mV)", "extracted core"] + [f"{response[c]['peak_mv']:.0f}" for c in corners],
-        ["lowest point after 10 fC (mV)", "extracted core"]
-        + [f"{response[c]['baseline_low_mv']:.1f}" for c in corners],
-        ["time more than 1 mV low after 10 fC (µs)", "extracted core"]
-        + [f"{response[c]['baseline_low_us']:.2f}" for c in corners],
+        ("slope at the threshold, 2 fC (mV/ns)", "slope_mv_ns", "{:.1f}", 1),
+        ("jitter at 2 fC, estimate (ps)", "jitter_ps", "{:.1f}", 1),
+        ("time walk 1 to 10 fC (ns)", "walk_ns", "{:.1f}", 1),
     ]
     text += ["## Model", "",
              "The model (`azul/model.py`) treats the CSA as three nodes (`in`, `out` and the Krummenacher's "
              "integrating node), with every capacitance, conductance and noise density taken from simulations "
              "of the blocks alone at each corner. It predicts the channel's figures without any simulation of "
-             "the channel. The last three lines are the transistor response bench on the extracted core, for "
-             "comparison.", "",
-             markdown_table(["Figure", "Source"] + heads, model_rows), ""]
-
-    others = " and ".join(f"{response[c]['baseline_low_us']:.1f} µs at {c}" for c in corners[1:])
-    raised = -response[typical]["baseline_low_mv"] / (data["trim_gain"] * 1e-12) * measure.ELECTRONS_PER_FC
-    text += ["### Baseline after a large hit", "",
-             f"After a 10 fC hit the output dips below its baseline once the Krummenacher network has returned "
-             f"the charge, because the leakage loop's integrating node has moved and takes time to come back. "
-             f"On the extracted core at {typical} the output goes down to "
-             f"{-response[typical]['baseline_low_mv']:.1f} mV below its baseline and stays more than 1 mV low "
-             f"for {response[typical]['baseline_low_us']:.1f} µs ({others}), from the response bench on the "
-             f"extracted core. The model puts the dip at {-model_data[typical]['baseline_low_mv']:.1f} mV for "
-             f"{model_data[typical]['baseline_low_us']:.1f} µs at {typical} (model). At the bottom of the dip a "
-             f"second hit needs about {raised:.0f} e- more to reach the threshold at {typical}.",
-             "",
-             f"![CSA output after a hit]({plots}/response.png)", "",
-             "Made by `make datasheet` from `signoff sim signoff/azul.toml response --corner typical "
-             "--at qhit=1f,2f,10f` (extracted core).", "",
+             "the channel. Every figure in this table is from the model.", "",
+             markdown_table(["Figure"] + heads, [[label] + [form.format(model_data[c][key] * scale) for c in corners]
+                                                 for label, key, form, scale in rows]), "",
              f"![Time walk]({plots}/walk.png)", "",
              f"Made by `make datasheet`: `model.edge_time` for each charge, from the model's parameters at "
              f"{typical} (model).", ""]
+
+    baseline_rows = [
+        ["peak at 10 fC (mV)", "extracted core"] + [f"{large[c]['peak_mv']:.0f}" for c in corners],
+        ["lowest point after 10 fC (mV)", "extracted core"] + [f"{large[c]['baseline_low_mv']:.1f}" for c in corners],
+        ["time more than 1 mV low after 10 fC (µs)", "extracted core"]
+        + [f"{large[c]['baseline_low_us']:.2f}" for c in corners],
+        ["shift after 10 fC (mV)", "model"] + [f"{model_data[c]['baseline_low_mv']:.1f}" for c in corners],
+        ["time constant of its return (µs)", "model"]
+        + [f"{model_data[c]['baseline_settling_us']:.2f}" for c in corners],
+        ["time more than 1 mV low after 10 fC (µs)", "model"]
+        + [f"{model_data[c]['baseline_low_us']:.2f}" for c in corners],
+    ]
+    small = data["response"]
+    others = " and ".join(f"{large[c]['baseline_low_us']:.1f} µs at {c}" for c in corners[1:])
+    raised = -large[typical]["baseline_low_mv"] / (data["trim_gain"] * 1e-12) * measure.ELECTRONS_PER_FC
+    text += ["## Baseline after a hit", "",
+             "Once the Krummenacher network has returned the charge of a hit, the output dips below its "
+             "baseline, because the leakage loop's integrating node has moved and takes time to come back. "
+             f"After a 10 fC hit on the extracted core at {typical}, the output goes down to "
+             f"{-large[typical]['baseline_low_mv']:.1f} mV below its baseline and stays more than 1 mV low "
+             f"for {large[typical]['baseline_low_us']:.1f} µs ({others}). At the bottom of the dip a second hit "
+             f"needs about {raised:.0f} e- more to reach the threshold. After 1 and 2 fC at {typical} the dip is "
+             f"{-small['1f']['baseline_low_mv']:.1f} and {-small['2f']['baseline_low_mv']:.1f} mV deep and lasts "
+             f"{small['1f']['baseline_low_us']:.2f} and {small['2f']['baseline_low_us']:.2f} µs. The model puts "
+             f"the dip after 10 fC at {-model_data[typical]['baseline_low_mv']:.1f} mV for "
+             f"{model_data[typical]['baseline_low_us']:.1f} µs at {typical}.", "",
+             markdown_table(["Figure", "Source"] + heads, baseline_rows), "",
+             f"![CSA output after a hit]({plots}/response.png)", "",
+             "Made by `make datasheet` from `signoff sim signoff/azul.toml response --corner typical "
+             "--at qhit=1f,2f,10f` (extracted core). The transistor lines of the table at slow and fast come "
+             "from `signoff sim signoff/azul.toml response --corner slow,fast`, at the bench's own 10 fC.", ""]
 
     # trim and dispersion
     steps = np.diff(data["trim_thresholds"])
@@ -924,6 +927,7 @@ def write_datasheet(data, curves, groups, args):
              "make, and writes this page with `tools/datasheet.py`:", "",
              "```",
              "signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f --out build/datasheet/response",
+             "signoff sim signoff/azul.toml response --corner slow,fast --out build/datasheet/response_corners",
              "signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f --out build/datasheet/jitter",
              "```", "",
              "The channel benches are the ngspice decks in `benches/` on `analog/channel.spice`, which wires the "
