@@ -761,8 +761,9 @@ def write_datasheet(data, curves, groups, args):
     # results
     text += ["## Results", "",
              f"The tables on this page come from this run: {args.run_name}. The channel's run ended "
-             f"SIGNOFF {report.get('verdict')} (signoff {report.get('version')}). The plots add two short runs "
-             "at typical, named under each plot. Each figure is tagged with what made it:", "",
+             f"SIGNOFF {report.get('verdict')} (signoff {report.get('version')}). The plots and the baseline "
+             "figures add short `signoff sim` runs that `make datasheet` makes, each named under its plot. Each "
+             "figure is tagged with what made it:", "",
              f"- extracted core: the whole channel, with `csa_amp`, `csa_feedback`, `discriminator` and `injector` "
              f"from their extracted layouts, `trim_dac` from its schematic, and the wire estimates between blocks "
              f"in `analog/channel.spice` ({wires}).",
@@ -814,8 +815,9 @@ def write_datasheet(data, curves, groups, args):
              "of the transient at the threshold crossing of a 2 fC hit. The transistor estimate is the jitter "
              "bench on the extracted core, and the model makes the same estimate from its own noise and "
              "transient. The agreement is the model bench's, in percent of the transistor estimate.", "",
-             markdown_table(["Corner", "Noise (mV rms)", "Slope (mV/ns)", "Jitter (ps)", "Model noise (mV rms)",
-                             "Model slope (mV/ns)", "Model jitter (ps)", "Agreement (%)"],
+             markdown_table(["Corner", "Transistor noise (mV rms)", "Transistor slope (mV/ns)",
+                             "Transistor jitter (ps)", "Model noise (mV rms)", "Model slope (mV/ns)",
+                             "Model jitter (ps)", "Agreement (%)"],
                             [[corner, f"{data['jitter'][corner]['noise_uv'] / 1e3:.2f}",
                               f"{data['jitter'][corner]['slope_mv_ns']:.1f}",
                               f"{data['jitter'][corner]['jitter_ps']:.1f}",
@@ -866,10 +868,12 @@ def write_datasheet(data, curves, groups, args):
 
     baseline_rows = [
         ["peak at 10 fC (mV)", "extracted core"] + [f"{large[c]['peak_mv']:.0f}" for c in corners],
-        ["lowest point after 10 fC (mV)", "extracted core"] + [f"{large[c]['baseline_low_mv']:.1f}" for c in corners],
+        ["depth below the baseline after 10 fC (mV)", "extracted core"]
+        + [f"{abs(large[c]['baseline_low_mv']):.1f}" for c in corners],
         ["time more than 1 mV low after 10 fC (µs)", "extracted core"]
         + [f"{large[c]['baseline_low_us']:.2f}" for c in corners],
-        ["shift after 10 fC (mV)", "model"] + [f"{model_data[c]['baseline_low_mv']:.1f}" for c in corners],
+        ["depth below the baseline after 10 fC (mV)", "model"]
+        + [f"{abs(model_data[c]['baseline_low_mv']):.1f}" for c in corners],
         ["time constant of its return (µs)", "model"]
         + [f"{model_data[c]['baseline_settling_us']:.2f}" for c in corners],
         ["time more than 1 mV low after 10 fC (µs)", "model"]
@@ -877,17 +881,18 @@ def write_datasheet(data, curves, groups, args):
     ]
     small = data["response"]
     others = " and ".join(f"{large[c]['baseline_low_us']:.1f} µs at {c}" for c in corners[1:])
-    raised = -large[typical]["baseline_low_mv"] / (data["trim_gain"] * 1e-12) * measure.ELECTRONS_PER_FC
+    raised = abs(large[typical]["baseline_low_mv"]) / (data["trim_gain"] * 1e-12) * measure.ELECTRONS_PER_FC
     text += ["## Baseline after a hit", "",
              "Once the Krummenacher network has returned the charge of a hit, the output dips below its "
              "baseline, because the leakage loop's integrating node has moved and takes time to come back. "
              f"After a 10 fC hit on the extracted core at {typical}, the output goes down to "
-             f"{-large[typical]['baseline_low_mv']:.1f} mV below its baseline and stays more than 1 mV low "
+             f"{abs(large[typical]['baseline_low_mv']):.1f} mV below its baseline and stays more than 1 mV low "
              f"for {large[typical]['baseline_low_us']:.1f} µs ({others}). At the bottom of the dip a second hit "
              f"needs about {raised:.0f} e- more to reach the threshold. After 1 and 2 fC at {typical} the dip is "
-             f"{-small['1f']['baseline_low_mv']:.1f} and {-small['2f']['baseline_low_mv']:.1f} mV deep and lasts "
+             f"{abs(small['1f']['baseline_low_mv']):.1f} and {abs(small['2f']['baseline_low_mv']):.1f} mV deep "
+             "and lasts "
              f"{small['1f']['baseline_low_us']:.2f} and {small['2f']['baseline_low_us']:.2f} µs. The model puts "
-             f"the dip after 10 fC at {-model_data[typical]['baseline_low_mv']:.1f} mV for "
+             f"the dip after 10 fC at {abs(model_data[typical]['baseline_low_mv']):.1f} mV for "
              f"{model_data[typical]['baseline_low_us']:.1f} µs at {typical}.", "",
              markdown_table(["Figure", "Source"] + heads, baseline_rows), "",
              f"![CSA output after a hit]({plots}/response.png)", "",
@@ -923,8 +928,9 @@ def write_datasheet(data, curves, groups, args):
     text += ["## How the figures were made", "",
              "`make datasheet` runs `make test` first when there is no finished run in `build/signoff`. That "
              "draws the layout (`make layout`), runs `signoff run` on each drawn block's configuration and then "
-             "`signoff run signoff/azul.toml`. It then adds two short runs at typical that the full run does not "
-             "make, and writes this page with `tools/datasheet.py`:", "",
+             "`signoff run signoff/azul.toml`. It then adds three short runs that the full run does not make, "
+             "because signoff run skips the response bench, which no row uses, and runs the jitter bench at 2 fC "
+             "alone. Last it writes this page with `tools/datasheet.py`:", "",
              "```",
              "signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f --out build/datasheet/response",
              "signoff sim signoff/azul.toml response --corner slow,fast --out build/datasheet/response_corners",
