@@ -140,3 +140,20 @@ def test_the_schematic_cells_come_from_the_run_notes():
     run = report(notes=["trim_dac: simulated from the SPICE netlist, with no layout extracted",
                         "power: the specification bounds power at the typical corner alone"])
     assert datasheet.schematic_cells(run) == {"trim_dac"}
+
+
+def test_a_stretch_row_takes_its_status_from_the_run_notes(tmp_path):
+    path = write_values(tmp_path / "values.csv", [f"time_walk,{corner},35.16,ns,schematic" for corner in CORNERS])
+    config = {"spec": [{"name": "time_walk", "figure": "model.walk_ns", "max": 2, "unit": "ns", "stretch": True}]}
+    run = report(notes=["stretch row time_walk, missed on the schematic: 47.16 ns (at most 2) at slow"])
+    lines, _ = datasheet.table_rows(config, datasheet.read_values(path), run, tmp_path / "report.json", path, CORNERS)
+    assert lines[0]["status"] == "not met"
+    assert lines[0]["label"] == "time walk 1 to 10 fC (stretch)"
+    assert lines[0]["tag"] == "model"
+
+
+def test_a_row_that_the_run_does_not_report_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["power,typical,37.6,uW,schematic"])
+    config = {"spec": [{"name": "power", "figure": "power.power_uw", "max": 40, "corners": ["typical"]}]}
+    with pytest.raises(DatasheetError, match="no item or note for the row power"):
+        datasheet.table_rows(config, datasheet.read_values(path), report(), tmp_path / "report.json", path, CORNERS)
