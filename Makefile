@@ -60,19 +60,20 @@ model:
 	@echo "make $@: not built yet"; exit 1
 
 # doc/datasheet.md and its plots from the finished runs in build/signoff. With
-# no run there yet, make test comes first: it draws the layout and runs every
-# configuration. A run that fails a row still gets its datasheet, which shows the
-# verdict. The signoff sim runs add what the full run leaves out: signoff run
-# skips the response bench, which no row uses, and the jitter at 1, 5 and 10 fC.
-# Their exit status is ignored, because signoff sim holds the jitter at 1 fC to
-# the 2 fC row and fails it; the generator fails on any missing figure.
+# no run there yet, make test comes first, which draws the layout and runs every
+# configuration. A run that fails a row still gets its datasheet, which shows
+# the verdict. The signoff sim runs add what the full run leaves out, because
+# signoff run skips the response bench, which no row uses, and runs the jitter
+# bench at 2 fC alone. Their exit status is ignored, because signoff sim holds
+# the jitter at 1 fC to the 2 fC row and fails it. The generator itself fails
+# on any figure that is missing.
 datasheet: venv
 	test -f build/signoff/azul/report.json || $(MAKE) test || echo "make datasheet: make test failed, see its verdict"
 	signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f -j $(JOBS) --out build/datasheet/response || true
 	signoff sim signoff/azul.toml response --corner slow,fast -j $(JOBS) --out build/datasheet/response_corners || true
 	signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f -j $(JOBS) --out build/datasheet/jitter || true
 	$(PYTHON) tools/datasheet.py --run-name "signoff run of signoff/azul.toml and the four block configurations, \
-	at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"
+	at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- . ':!doc/datasheet.md' ':!doc/datasheet')" || echo ' with uncommitted changes')"
 
 clean:
 	rm -rf build $(VENV)
