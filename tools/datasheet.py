@@ -718,6 +718,7 @@ def collect(args, log=print):
     for name in data["mixed"]:
         log(f"note: the runs of {name} and of the channel read different GDS files")
     require(args.layout, "make pictures")
+    data["diagram"] = block_diagram(args.readme)
     data["wires"] = blocks.wire_capacitances()
     data["channel"] = run.parameters(typical)
     return data
@@ -764,7 +765,7 @@ def write_datasheet(data, curves, groups, args):
     large = data["large"]
     wires = " and ".join(f"{capacitance * 1e15:g} fF on `{net}`" for net, capacitance in data["wires"].items())
     text = [f"<!-- {GENERATED} -->", "", "# azul-tock datasheet", "", INTRODUCTION, "", "```",
-            block_diagram(args.readme), "```", ""]
+            data["diagram"], "```", ""]
 
     text += ["## Ports", "", markdown_table(["Port", "Direction", "Nominal", "Use"], PORTS), ""]
     text += ["## Operating conditions", "",
@@ -995,6 +996,7 @@ def main(argv=None):
     except (DatasheetError, model.ModelError, measure.MeasureError, blocks.BlockError) as error:
         raise SystemExit(f"datasheet: {error}")
     path = Path(args.out) / "datasheet.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(page)
     print(f"datasheet: wrote {path} and the plots in {args.plots}")
 
