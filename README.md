@@ -84,7 +84,7 @@ make test       # the layout, measurement tests, each drawn block's signoff run,
 make corners JOBS=6   # every bench at the three corners, the 30 mismatch samples and the crossing corners, into doc/corners.md
 ```
 
-Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took about 25 minutes with six jobs before the layout. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds two short `signoff sim` runs at typical for its curves. `make model` is not built yet. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
+Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took about 25 minutes with six jobs before the layout. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds short `signoff sim` runs of the response bench, which `signoff run` skips because no row uses it, and of the jitter bench at 1, 5 and 10 fC. `make model` is not built yet. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
 
 The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2 V) of electron polarity on `in`, and its falling edge takes the charge back slowly, as a few nA over about 2 µs. `inj` must therefore stay low for at least 4 µs before the next test charge.
 
