@@ -66,8 +66,19 @@ model: venv layout
 	signoff sim signoff/azul.toml trim --corner $(CORNER) --out build/model/$(CORNER)-trim
 	$(PYTHON) tools/model_report.py build/model/$(CORNER)/spec/model/$(CORNER) build/model/$(CORNER)-trim/spec/trim
 
-datasheet:
-	@echo "make $@: not built yet"; exit 1
+# doc/datasheet.md and its plots from the finished runs in build/signoff, after
+# make test if there are none yet. The signoff sim runs add the curves that
+# signoff run leaves out (the response bench has no row, and jitter is a 2 fC
+# row). Their exit status is ignored because signoff sim holds the jitter at
+# 1 fC to the 2 fC row and fails it, so the generator fails on any figure that
+# is missing instead.
+datasheet: venv
+	test -f build/signoff/azul/report.json || $(MAKE) test
+	signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f -j $(JOBS) --out build/datasheet/response || true
+	signoff sim signoff/azul.toml response --corner slow,fast -j $(JOBS) --out build/datasheet/response_corners || true
+	signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f -j $(JOBS) --out build/datasheet/jitter || true
+	$(PYTHON) tools/datasheet.py --run-name "signoff run of signoff/azul.toml and the four block configurations, \
+	at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- . ':!doc/datasheet.md' ':!doc/datasheet')" || echo ' with uncommitted changes')"
 
 clean:
 	rm -rf build $(VENV)
