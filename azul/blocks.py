@@ -40,7 +40,7 @@ AMPLIFIER_OTHER = "cascode_bias"
 FEEDBACK_GROUPS = [("ml", {"xg", "x"})]
 FEEDBACK_OTHER = "krummenacher"
 
-# bench defaults, with the wire estimates between blocks taken from the channel
+# the bench's sensor
 SENSOR = model.SENSOR_CAPACITANCE
 
 
@@ -389,7 +389,7 @@ def save(parameters, path):
 
 
 def load(path):
-    """A Channel from a parameter file that measure_blocks wrote."""
+    """A Channel from a parameter file that save wrote."""
     path = Path(path)
     if not path.is_file():
         raise model.ModelError(f"{path}: missing")

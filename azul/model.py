@@ -13,7 +13,6 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 ELECTRON = 1.602176634e-19
-ELECTRONS_PER_FC = 1e-15 / ELECTRON
 
 # bench conditions of the rows
 SENSOR_CAPACITANCE = 100e-15
@@ -356,3 +355,22 @@ def trim_code(offset_e, thresholds_e):
     if thresholds_e.ndim != 1 or thresholds_e.size < 2 or not np.all(np.isfinite(thresholds_e)):
         raise ModelError("thresholds must be a list of numbers, one for each code")
     return int(np.argmin(np.abs(offset_e + thresholds_e)))
+
+
+def trim_search(measure, shifts_e, trials=3, start=MID_CODE):
+    """A channel's code from at most `trials` measurements of its threshold
+    offset in electrons, the first at `start` and each next at the code whose
+    shift best cancels the offset that the last one showed.
+
+    measure(code) returns the offset measured at that code. Returns the
+    measured code with the smallest offset, and {code: offset} of every trial.
+    """
+    measured = {start: measure(start)}
+    code = start
+    while len(measured) < trials:
+        code = trim_code(measured[code] - shifts_e[code], shifts_e)
+        if code in measured:
+            break
+        measured[code] = measure(code)
+    best = min(measured, key=lambda chosen: abs(measured[chosen]))
+    return best, measured

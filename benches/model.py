@@ -12,8 +12,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import post  # noqa: E402
 from azul import blocks, model  # noqa: E402
 
-CHARGES_FC = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10)
-
 
 def transistor_jitter(folder, header, netlist):
     """The jitter bench's deck on the same header and cells, in its own folder."""

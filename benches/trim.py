@@ -51,18 +51,16 @@ def main():
     # A later trial only searches a few millivolts around the trip that the
     # model expects, since the first has measured the offset and the gain.
     first = trial(MID_CODE, folder, header, netlist)
-    gain = first["gain"]
-    shifts = model.trim_shifts_e(trips, gain)
-    measured = {MID_CODE: first["threshold_e"]}
-    code = MID_CODE
-    while len(measured) < TRIALS:
-        code = model.trim_code(measured[code] - shifts[code], shifts)
-        if code in measured:
-            break
-        expected = first["vtrip"] + trips[code] - trips[MID_CODE] - first["base"]
-        measured[code] = trial(code, folder, header, netlist, gain, expected, 0.004, 9)["threshold_e"]
+    shifts = model.trim_shifts_e(trips, first["gain"])
 
-    best = min(measured, key=lambda chosen: abs(measured[chosen]))
+    def offset(code):
+        if code == MID_CODE:
+            return first["threshold_e"]
+        expected = first["vtrip"] + trips[code] - trips[MID_CODE] - first["base"]
+        return trial(code, folder, header, netlist, first["gain"], expected, 0.004, 9)["threshold_e"]
+
+    best, measured = model.trim_search(offset, shifts, TRIALS, MID_CODE)
+
     print(f"threshold_before_e = {measured[MID_CODE]:.4g}")
     print(f"trials = {len(measured)}")
     print(f"code = {best}")

@@ -431,3 +431,74 @@ def test_trim_code_refuses_a_threshold_list_that_is_not_one_number_per_code():
         model.trim_code(0.0, [100.0])
     with pytest.raises(ModelError):
         model.trim_code(0.0, [0.0, math.nan, 2.0])
+
+
+# DAC table from its bit weights and the trim search
+
+def binary_trips(middle=0.401, step=-0.002):
+    return {code: middle + step * (code - 8) for code in (8, 9, 10, 12, 0)}
+
+
+def test_the_dac_table_of_a_binary_dac_is_linear_in_the_code():
+    trips = model.dac_trips(binary_trips())
+    assert trips == pytest.approx([0.401 - 0.002 * (code - 8) for code in range(16)], abs=1e-12)
+
+
+def test_each_bit_weight_lands_on_its_own_codes():
+    measured = {8: 0.4, 9: 0.4 - 1e-3, 10: 0.4 - 2.5e-3, 12: 0.4 - 3e-3, 0: 0.4 + 9e-3}
+    trips = model.dac_trips(measured)
+    assert trips[11] == pytest.approx(0.4 - 3.5e-3, abs=1e-12)
+    assert trips[7] == pytest.approx(0.4 + 9e-3 - 6.5e-3, abs=1e-12)
+    assert trips[15] == pytest.approx(0.4 - 6.5e-3, abs=1e-12)
+
+
+def test_the_dac_table_needs_exactly_its_five_codes():
+    measured = binary_trips()
+    del measured[12]
+    with pytest.raises(ModelError):
+        model.dac_trips(measured)
+
+
+def searched_channel(offset_e, true_step_e, model_step_e=140.0):
+    """A channel whose codes really move the threshold by true_step_e, searched
+    with a model that believes model_step_e; returns the search and the calls."""
+    shifts = model_step_e * (np.arange(16) - 7.5)
+    calls = []
+
+    def measure_at(code):
+        calls.append(code)
+        return offset_e + true_step_e * (code - 7.5)
+
+    best, measured = model.trim_search(measure_at, shifts)
+    return best, measured, calls
+
+
+@pytest.mark.parametrize("offset_e", [430.0, -610.0, -430.0, 610.0])
+def test_the_search_cancels_offsets_of_either_sign_within_half_a_step(offset_e):
+    best, measured, calls = searched_channel(offset_e, 140.0)
+    assert len(calls) <= 3 and calls[0] == 8
+    assert abs(measured[best]) <= 70.0 + 1e-9
+    assert measured[best] == pytest.approx(offset_e + 140.0 * (best - 7.5))
+
+
+@pytest.mark.parametrize("offsets", [(350.0, -520.0), (-520.0, 350.0)])
+def test_unequal_offsets_get_codes_on_opposite_sides_in_both_orders(offsets):
+    codes = [searched_channel(offset, 140.0)[0] for offset in offsets]
+    assert (codes[0] < 8) == (offsets[0] > 0)
+    assert (codes[1] < 8) == (offsets[1] > 0)
+    assert codes[0] != codes[1]
+
+
+@pytest.mark.parametrize("offset_e", [800.0, -800.0])
+def test_a_second_trial_corrects_a_dac_that_steps_more_than_the_model_thinks(offset_e):
+    best, measured, calls = searched_channel(offset_e, 175.0)
+    assert len(calls) == 3
+    assert abs(measured[best]) < abs(measured[calls[1]]) or abs(measured[calls[1]]) <= 87.5
+    assert abs(measured[best]) <= 87.5 + 1e-9
+
+
+def test_the_search_stops_once_the_code_repeats():
+    # at code 8 this channel shows +20 e-, and code 7 would show -120 e-
+    best, measured, calls = searched_channel(-50.0, 140.0)
+    assert calls == [8]
+    assert best == 8

@@ -23,7 +23,7 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY13
 
 ## Results
 
-The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit RUNREF. That run simulates `csa_amp`, `csa_feedback`, `discriminator` and `injector` from their extracted netlists and `trim_dac` from its schematic, with the 5 fF wire estimates on `in` and `out` between the blocks that `analog/channel.spice` keeps until the top level is drawn. Such a row is tagged "extracted core" below. Because one block is still a schematic, signoff itself labels every row "met on the schematic". The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The run ended RUNVERDICT, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
+The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit f71471c (32 min 17 s for the whole of CI, which then also ran `make datasheet`). That run simulates `csa_amp`, `csa_feedback`, `discriminator` and `injector` from their extracted netlists and `trim_dac` from its schematic, with the 5 fF wire estimates on `in` and `out` between the blocks that `analog/channel.spice` keeps until the top level is drawn. Such a row is tagged "extracted core" below. Because one block is still a schematic, signoff itself labels every row "met on the schematic". The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The run ended SIGNOFF PASS, with the stretch row on time walk printed as unmet, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The figures below come from the `signoff run signoff/azul.toml` of the test comm
 | start-up with 15 nA | ≤ 100 µs | 64.2 | 67.1 | 60.2 | extracted core | met |
 | model agreement, jitter at 2 fC | ≤ 20 % | 6.18 | 8.32 | 7.46 | model against extracted core | met |
 | time walk 1 to 10 fC (stretch) | ≤ 2 ns | 35.2 | 47.2 | 25.1 | model | not met, pending |
-| dispersion after trim, 30 samples (stretch) | ≤ 80 e- rms | TRIMMED |  |  | extracted core, codes from the model | met |
+| dispersion after trim, 30 samples (stretch) | ≤ 80 e- rms | 40.3 |  |  | extracted core, codes from the model | met |
 
 The jitter bench also prints where the noise at `out` comes from. At fast, of 2.43 mV in all (over 28.5 mV/ns), ML gives 1.63 mV, the rest of the Krummenacher network 1.14 mV, the input device 1.09 mV, the 39 CSA load copies 0.70 mV and the cascodes with their bias 0.49 mV. On the schematic (`make corners` at 12612b1) jitter at fast was 83.2 ps, from 2.61 mV over 31.3 mV/ns.
 
@@ -64,7 +64,7 @@ The noise-and-error model (`azul/model.py`, described in `doc/model.md`) predict
 | depth below the baseline after 10 fC (mV) | 9.2 | 9.5 | 8.8 |
 | time more than 1 mV low after 10 fC (µs) | 8.7 | 8.6 | 8.7 |
 
-The time walk misses its 2 ns stretch row by far. A 1 fC hit crosses the threshold slowly and leaves the discriminator little overdrive, and the discriminator needs 34 to 49 ns on its own to answer 30 mV of overdrive (its block row), and about 59 ns at typical with the trim DAC on its load, so the edge of a 1 fC hit comes about 48 ns after the hit at typical and that of a 10 fC hit after 12 ns. A constant-fraction or time-over-threshold correction is later work. After a 10 fC hit the output sits about 9 mV low for 8 to 9 µs (the transistor figures are in the datasheet), because the leakage loop's integrating node has to recover, so a second hit at the bottom of that dip needs about 600 e- more to fire.
+The time walk misses its 2 ns stretch row by far. A 1 fC hit crosses the threshold slowly and leaves the discriminator little overdrive, and the discriminator needs 34 to 49 ns on its own to answer 30 mV of overdrive (its block row), and about 59 ns at typical with the trim DAC on its load, so the edge of a 1 fC hit comes 47.6 ns after the hit at typical and that of a 10 fC hit after 12.4 ns (`make model` in the clean clone of the run above). A constant-fraction or time-over-threshold correction is later work. After a 10 fC hit the output sits about 9 mV low for 8 to 9 µs (the transistor figures are in the datasheet), because the leakage loop's integrating node has to recover, so a second hit at the bottom of that dip needs about 600 e- more to fire.
 
 The `trim` bench chooses each mismatch sample's code with the model. It measures the sample's offset at code 8, takes the code that the model's table of the DAC (from the `trim_dac` deck on the nominal blocks) says cancels it, and measures again, in at most three trials. The planted fault `double_feedback_capacitor` draws Cf twice as large in the schematic and the layout alike, and the slow corner's gain then falls below 50 mV/fC. The model bench predicts it from the feedback block alone (44.4 mV/fC at slow against 45.1 mV/fC from the transistors, in a run of the patched tree by `signoff sim`).
 
@@ -95,10 +95,10 @@ The sign-off command `signoff` is a tool that this project needs; it is installe
 make typical    # whole channel at typical: a 2 fC hit at 2 us, a 2 fC test charge at 3 us
 make layout     # the four core blocks drawn in Magic, into build/layout
 make test       # the layout, measurement tests, each drawn block's signoff run, then signoff run signoff/azul.toml and signoff/pending
-make datasheet  # doc/datasheet.md and its plots, from the runs of make test
 ```
 
 ```
+make datasheet JOBS=8       # doc/datasheet.md and its plots, from the runs of make test
 make model CORNER=typical   # the block simulations and the model at one corner, and the trim search of the 30 samples
 ```
 
@@ -106,7 +106,7 @@ make model CORNER=typical   # the block simulations and the model at one corner,
 make corners JOBS=6   # every bench at the three corners, the 30 mismatch samples and the crossing corners, into doc/corners.md
 ```
 
-Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took about 25 minutes with six jobs before the layout. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds short `signoff sim` runs of the response bench, which `signoff run` skips because no row uses it, and of the jitter bench at 1, 5 and 10 fC. `make model` prints the model's parameters, its ENC and noise by group, jitter and edge time against charge, the baseline after 10 fC and the trim search of every sample, in about 10 minutes on eight cores. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
+Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took about 25 minutes with six jobs before the layout. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds short `signoff sim` runs of the response bench, which `signoff run` skips because no row uses it, and of the jitter bench at 1, 5 and 10 fC. `make model` prints the model's parameters, its ENC and noise by group, jitter and edge time against charge, the baseline after 10 fC and the trim search of every sample. Both run outside CI, which keeps under its 30 minutes without them. In the clean clone of the CI run at f71471c, `make model` took 10 min 17 s on eight cores and `make datasheet JOBS=8` 7 min 13 s, and `doc/datasheet.md` is the page that it wrote there. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
 
 The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2 V) of electron polarity on `in`, and its falling edge takes the charge back slowly, as a few nA over about 2 µs. `inj` must therefore stay low for at least 4 µs before the next test charge.
 

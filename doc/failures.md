@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the channel, with its cause and the fix. Figures are from the schematic at typical unless a corner is named, from `signoff sim signoff/azul.toml BENCH` or from side runs of the same netlist with one change, as named. The entries after the jitter attempts belong to the change that traded charge gain for a lighter `out` (Cf 10 fF).
+Each entry is a failure met while building the channel or its model, with its cause and the fix. Figures are from the schematic at typical unless a corner is named, from `signoff sim signoff/azul.toml BENCH` or from side runs of the same netlist with one change, as named. The entries after the jitter attempts belong to the change that traded charge gain for a lighter `out` (Cf 10 fF).
 
 ## Load mirror gave a third of its current
 
@@ -138,3 +138,19 @@ In the first cut of `csa_feedback`, `out` left MA's gates on a metal2 bus that r
 ## Reference units that LVS merged and the models did not
 
 The drawn `csa_amp` split its 4/4 µm reference and load reference into two 2/4 µm units each, so that all three references share one unit size and one centroid with the 2/4 µm `vcp` reference. LVS merges parallel units, so it matched. The kit's models bin on finger width, though. The units needed 6 mV more gate voltage for 0.5 µA, the `vcp` reference then drew 0.250 µA instead of 0.221 µA, `vcp` fell by 21 mV, and the load copies, which sit at the edge of saturation, drew 5 % more. The channel took 39.0 µW instead of 37.4 µW (`signoff sim signoff/azul.toml power --corner typical`, extracted against `--schematic`). The schematic now holds the units as drawn, and the `vcp` diode is 0.42/5.3 µm instead of 0.42/6 µm, which puts `vcp` back at 0.598 V at typical. The same run now gives 37.6 µW. The jitter estimate at fast had profited from the larger load current, and is 85.5 ps in the CI run at cce53cd.
+
+## The model's noise with one flat gK
+
+The first model took gK at 1 kHz for every frequency. Its noise at `out` came to 1.77 mV at typical against the transistors' 2.02 mV, and its jitter read 8.7 % low, with the shortfall all in the Krummenacher groups. The feedback block's admittance shows why: gK falls from 0.28 to 0.12 µS between 1 and 30 MHz, and the part that falls lags, which makes the capacitance from `in` to `out` read 2.4 fF at low frequency against 8.8 fF above 30 MHz. The tail node of the pair sets that pole. The model now keeps the lagging part behind a pole (about 4 MHz at typical, from the same two readings), and its noise is 2.05 mV.
+
+## The model's dip after a large hit
+
+With that pole on the whole tanh current of the pair, the model's transient dips 27 mV below the baseline for about 100 ns after a 10 fC return, because the lagging share keeps returning charge after `out` is back. The transistors dip 8.7 mV and stay more than 1 mV low for 8.5 µs (`response` bench at typical, 10 fC), set by the leakage loop's node, not by the pair. The model's baseline after a hit is now the closed form of that loop, 9.2 mV for 8.7 µs. The transient is still used for the gain, the slope and the edge times, which come before the return.
+
+## A trim bench too slow for CI
+
+The first `trim` bench calibrated the gain with the 1.3 µs transient of `calibrate.control` in every trial and took all 16 codes of the nominal DAC by bisection. A sample took 2 to 4 minutes, and the 30 samples 17 minutes of a whole `signoff run` with the other benches and other work on the machine. The gain is now measured once, from a 2 fC hit 20 ns into a 300 ns transient, later trials search 4 mV around the trip that the model expects, and the DAC table is built from code 8 and the four codes one bit away. In `make model` the 30 samples took 5 minutes on eight cores, with the same σ after trim (40.3 e-).
+
+## Discriminator delays from a 2 µs settle
+
+The model's discriminator deck first copied `disc_delay.sp`, with the step at 2 µs and 0.1 ns steps from time 0, and took 279 s for ten overdrives and the trim codes. The block starts from its DC operating point, so the step now comes at 10 ns and the transient stops at 300 ns with 0.2 ns steps. The delay at 30 mV moved from 59.03 to 59.02 ns.

@@ -44,7 +44,7 @@ The trim DAC's bits add, so the trip of every code follows from code 8 and the f
 
 ## How well it agrees
 
-From the `model` bench of the `signoff run signoff/azul.toml` that `.ci/run` made in a clean clone at commit RUNREF (extracted core, `trim_dac` schematic):
+From the `model` bench of the `signoff run signoff/azul.toml` that `.ci/run` made in a clean clone at commit f71471c (extracted core, `trim_dac` schematic):
 
 | Corner | Model noise | Model slope | Model jitter | Transistor jitter | Agreement |
 |---|---|---|---|---|---|
