@@ -39,17 +39,7 @@ if hit_low < $supply/2 | hit_high > $supply/2
   echo "bracketed = 0" > trial.txt
   quit
 end
-repeat $steps
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alter vvth dc = $middle
-  op
-  if v(hit) > $supply/2
-    set low = "$middle"
-  else
-    set high = "$middle"
-  end
-end
+.include bisect.control
 let vtrip = ($low + $high)/2
 let threshold_e = ($vbl_pin - vtrip)/$gain*6241.509e15
 echo "bracketed = 1" > trial.txt

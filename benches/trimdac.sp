@@ -12,6 +12,7 @@ echo "gain = $gain" > trips.txt
 * changes with the sink nodes that a code switches onto load_b, by 0.2 mV
 * and more at 0.5 mV/us. hit must then be at its rails 1 mV either side of the
 * trip, and a code where it is not leaves a line that is no number.
+set steps = 13
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
@@ -19,17 +20,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let high = $base + 0.04
   set low = "$&low"
   set high = "$&high"
-  repeat 13
-    let middle = ($low + $high)/2
-    set middle = "$&middle"
-    alter vvth dc = $middle
-    op
-    if v(hit) > $supply/2
-      set low = "$middle"
-    else
-      set high = "$middle"
-    end
-  end
+.include bisect.control
   let vtrip = ($low + $high)/2
   let edge_low = vtrip - 1e-3
   let edge_high = vtrip + 1e-3

@@ -42,17 +42,8 @@ let low = $base - 0.04
 let high = $base + 0.04
 set low = "$&low"
 set high = "$&high"
-repeat 24
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alter vvth dc = $middle
-  op
-  if v(hit) > $supply/2
-    set low = "$middle"
-  else
-    set high = "$middle"
-  end
-end
+set steps = 24
+.include ../bisect.control
 let stage2_trip = v(load_b)
 set stage2_trip = "$&stage2_trip"
 alter vvth dc = $vth_rest

@@ -25,6 +25,7 @@ set base = "$&base"
 * static trip at mid-scale and with each bit flipped from it, by bisection
 * of vth with out at vbl
 echo "code vtrip" > trim_dac_codes.txt
+set steps = 14
 foreach code 8 9 10 12 0
   alterparam code = $code
   reset
@@ -32,17 +33,7 @@ foreach code 8 9 10 12 0
   let high = $base + 0.04
   set low = "$&low"
   set high = "$&high"
-  repeat 14
-    let middle = ($low + $high)/2
-    set middle = "$&middle"
-    alter vvth dc = $middle
-    op
-    if v(hit) > $supply/2
-      set low = "$middle"
-    else
-      set high = "$middle"
-    end
-  end
+.include ../bisect.control
   let vtrip = ($low + $high)/2
   echo "$code $&vtrip" >> trim_dac_codes.txt
 end
