@@ -23,7 +23,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # whole channel at typical: 2 fC hit at 2 us, 2 fC test charge at 3 us
-typical: venv
+typical: venv layout
 	signoff sim signoff/azul.toml typical --corner typical
 
 # measurement tests, each drawn block's own checks, then every row at every corner
