@@ -280,3 +280,85 @@ and the run that covers it.
      - None needed: no edge after ``inj`` falls at slow with the core
        extracted (``signoff sim signoff/azul.toml opposite --corner slow``).
      - own rows ``opposite_edge`` and ``test_charge``, every corner
+   * - D1
+     - ``disc_delay`` runs the discriminator with ``load_a`` and ``load_b``
+       open. With the trim DAC at code 8 on them the delay at 30 mV of
+       overdrive is 59.2, 69.7 and 47.3 ns at typical, slow and fast.
+     - breaks a project row
+     - Open. The bench must load the block with the DAC and the first
+       stage must win the delay back.
+     - not built; ``disc_delay`` with the DAC
+   * - D2
+     - The 39 CSA load copies sit in triode at every corner, so ``vcp``
+       and the PMOS cascode set the branch current.
+     - puts power and jitter at risk
+     - Open: a mirror ratio for the current wanted in saturation and a
+       wide-swing cascode bias.
+     - not built; a ``load_margin`` row
+   * - D3
+     - ``signoff/pending`` and ``doc/corners.md`` describe the netlist of
+       the first corner runs.
+     - false record
+     - Open: ``make corners`` to be rerun on the drawn channel.
+     - not built; ``make corners``
+   * - D4
+     - A hole-polarity charge of −10 fC fires ``hit`` at every corner and
+       −2 fC at fast, from the overshoot of the return.
+     - false hits in use
+     - Open: the fix goes to the overshoot.
+     - not built; a ``hole_charge`` row
+   * - D5
+     - ``make typical`` stopped on a fresh clone because it did not build
+       the layout that its configuration names.
+     - the main job fails for a new user
+     - ``typical`` depends on ``layout``.
+     - ``make typical`` first in ``.ci/run``, from the clean clone
+   * - D6
+     - Jitter at 2 fC grows with the sensor's capacitance (114.1 ps at
+       fast on 150 fF, extracted core), while the row binds at 100 fF.
+     - minor
+     - Open: the datasheet is to give 50, 100 and 150 fF at every corner.
+     - not built; datasheet
+   * - D7
+     - The width of ``hit`` carries about 2 ns rms, because its trailing
+       crossing has a slope near 1 mV/ns.
+     - bounds the correction
+     - For the time-walk work.
+     - later work
+   * - D8
+     - Of the 38.1 ns of walk, the discriminator gives 36.2 ns, and its
+       delay follows its tail current.
+     - stretch row
+     - For the bias and time-walk work.
+     - later work; ``time_walk`` stays pending
+   * - P1
+     - Without the wire estimates in ``analog/channel.spice`` the model's
+       reader stops, and the model would lose the top level's wiring.
+     - breaks a row once the top level is drawn
+     - Open: the model is to read the top level's capacitance on ``in``
+       and ``out`` from the channel's extraction.
+     - not built; ``model_agreement``
+   * - P2
+     - In the flat extraction of the channel the devices are numbered, so
+       the jitter bench's noise groups by instance name find nothing.
+     - breaks a row once the top level is drawn
+     - Open: group devices by the nets on their terminals.
+     - not built; ``jitter``
+   * - P3
+     - More tail current in the discriminator halves the trim step unless
+       the DAC unit scales with it.
+     - breaks two rows
+     - For the bias work.
+     - later work; ``trim_step``, ``trim_span``
+   * - P4
+     - ``tools/make_trim_dac.py`` writes ideal capacitors, which LVS
+       refuses.
+     - breaks every row once the DAC is drawn
+     - Open: the generator stops writing them when the DAC is drawn.
+     - not built; ``trim_dac`` LVS
+   * - P5
+     - A limit on how far ``out`` falls cannot reduce the leakage loop's
+       wind-up, since ``x`` moves by Q/CX whatever the limit.
+     - minor
+     - For the hole-charge work.
+     - later work; ``hole_charge``

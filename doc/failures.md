@@ -154,3 +154,7 @@ The first `trim` bench calibrated the gain with the 1.3 µs transient of `calibr
 ## Discriminator delays from a 2 µs settle
 
 The model's discriminator deck first copied `disc_delay.sp`, with the step at 2 µs and 0.1 ns steps from time 0, and took 279 s for ten overdrives and the trim codes. The block starts from its DC operating point, so the step now comes at 10 ns and the transient stops at 300 ns with 0.2 ns steps. The delay at 30 mV moved from 59.03 to 59.02 ns.
+
+## `make typical` on a fresh clone
+
+The README's first command stopped on a fresh clone with "there is no file build/layout/csa_amp.gds", because `typical` ran `signoff sim` on a configuration that names the drawn blocks without building them first, and `.ci/run` always called `make layout` before anything else, so CI never saw it. `typical` now depends on `layout`, and `.ci/run` runs `make typical` first from the clean clone, which draws the four blocks and simulates the channel. In a fresh checkout at ec1529d it gave both edges at typical (2029 and 3028 ns, gain 92.4 mV/fC) in 1 min 53 s, the virtual environment included.
