@@ -8,7 +8,9 @@ cases (S1 to S3) were checked by simulation. The first circuit missed the
 jitter row, and its review (J1 to J6) and the review of the change that
 followed (C1 to C4) were made from measured noise, capacitances and operating
 points. The drawn core was reviewed from its extracted netlists (L1 to L6),
-with the wiring on each net summed from the extracted capacitors. Each
+with the wiring on each net summed from the extracted capacitors. A review
+of that drawn core (D1 to D8) and of the plan for the top level (P1 to P5)
+followed, and most of its findings are still open, as the table says. Each
 finding is a case that broke or threatened a row, with the change it led to
 and the run that covers it.
 

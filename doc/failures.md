@@ -157,4 +157,4 @@ The model's discriminator deck first copied `disc_delay.sp`, with the step at 2 
 
 ## `make typical` on a fresh clone
 
-The README's first command stopped on a fresh clone with "there is no file build/layout/csa_amp.gds", because `typical` ran `signoff sim` on a configuration that names the drawn blocks without building them first, and `.ci/run` always called `make layout` before anything else, so CI never saw it. `typical` now depends on `layout`, and `.ci/run` runs `make typical` first from the clean clone, which draws the four blocks and simulates the channel. In a fresh checkout at ec1529d it gave both edges at typical (2029 and 3028 ns, gain 92.4 mV/fC) in 1 min 53 s, the virtual environment included.
+The README's first command stopped on a fresh clone with "there is no file build/layout/csa_amp.gds", because `typical` ran `signoff sim` on a configuration that names the drawn blocks without building them first, and `.ci/run` always called `make layout` before anything else, so CI never saw it. `typical` now depends on `layout`, and `.ci/run` runs `make typical` first from the clean clone, which draws the four blocks and simulates the channel. In the `.ci/run` of a clean clone at ec1529d it gave both edges at typical (2029 and 3028 ns, gain 92.4 mV/fC). In the working tree, with `build/` and the virtual environment removed first, it took 1 min 53 s.
