@@ -26,11 +26,12 @@ $(VENV)/done: requirements.txt
 typical: venv layout
 	signoff sim signoff/azul.toml typical --corner typical
 
-# measurement tests, each drawn block's own checks, then every row at every corner
+# measurement tests, each drawn block's and the channel's own checks, then
+# every row at every corner
 test: venv layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	for config in $(LAYOUT_BLOCKS:%=signoff/%.toml) signoff/azul.toml; do \
+	for config in $(LAYOUT_BLOCKS:%=signoff/%.toml) signoff/channel.toml signoff/azul.toml; do \
 		signoff run $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
@@ -42,8 +43,11 @@ trim_dac:
 corners: venv layout
 	$(PYTHON) tools/make_corners.py --jobs $(JOBS)
 
-# the drawn blocks, each from its own Magic script in its own run folder
-layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+# the drawn blocks, each from its own Magic script in its own run folder,
+# then the channel's top level over them
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) build/layout/channel.gds
+
+build/layout/channel.gds: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$* $@

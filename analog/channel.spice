@@ -10,8 +10,4 @@ Xtrim trim0 trim1 trim2 trim3 load_a load_b ibias_trim vdd vss trim_dac
 * Krummenacher bias, so the returned current tracks IK.
 Xinjector inj vinj in ibias_krum vdd vss injector
 
-* wire estimates between blocks
-Cwire_in in vss 5f
-Cwire_out out vss 5f
-
 .ends channel

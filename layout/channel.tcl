@@ -107,18 +107,20 @@ set right_x [expr {$fb_right + $corridor}]
 lassign $chan::block(injector,bbox) i1 i2 i3 i4
 chan::place injector 90 [expr {$right_x - $i2}] [expr {$fb_top + $i1}]
 lassign [chan::bbox injector] - inj_bottom inj_right -
-set disc_shift 8.0
-lassign $chan::block(discriminator,bbox) d1 d2 - -
-chan::place discriminator 0 [expr {$right_x + $disc_shift - $d1}] [expr {$amp_bottom - $d2}]
+set disc_shift 1.5
+lassign $chan::block(discriminator,bbox) d1 - - -
+lassign $chan::block(discriminator,out) - o1 - o2
+lassign [chan::at csa_amp out] - y_exit
+chan::place discriminator 0 [expr {$right_x + $disc_shift - $d1}] [expr {$y_exit - ($o1 + $o2) / 2.0}]
 lassign [chan::bbox discriminator] disc_left - disc_right disc_top
 
-# The trim DAC stands on the bottom rail right of the discriminator, its
-# outputs at its top left.
-set bottom -8.0
-set dac_bottom [expr {$bottom + 4.0}]
-lassign $chan::block(trim_dac,bbox) t1 t2 - -
-chan::place trim_dac 0 [expr {$disc_right + 3.0 - $t1}] [expr {$dac_bottom - $t2}]
-lassign [chan::bbox trim_dac] dac_left - dac_right dac_top
+# The trim DAC stands beside the injector with its outputs at its top left,
+# just under the discriminator's load nodes, and sets the channel's bottom.
+lassign [chan::bbox discriminator] - disc_bottom - -
+lassign $chan::block(trim_dac,bbox) t1 - - t4
+chan::place trim_dac 0 [expr {$inj_right + 2.6 - $t1}] [expr {$disc_bottom - 1.2 - $t4}]
+lassign [chan::bbox trim_dac] dac_left dac_bottom dac_right dac_top
+set bottom [expr {$dac_bottom - 4.0}]
 
 # ---------------------------------------------------------------------------
 # wiring helpers
@@ -143,7 +145,7 @@ proc chan::port {name layer x1 y1 x2 y2} {
 # channel edges
 set left [expr {$amp_left - 1.6}]
 set top [expr {$amp_top + 5.5}]
-set right [expr {$dac_right + 1.5}]
+set right [expr {max($dac_right, $disc_right + 2.5) + 1.5}]
 
 # gap tracks
 set y_in [expr {$fb_top + 1.55}]
@@ -165,18 +167,15 @@ draw::vwire m4 $x_in [expr {$fb_top - 0.7}] $y_in 0.4
 chan::port in m4 $left [expr {$y_in - 0.2}] [expr {$left + 0.5}] [expr {$y_in + 0.2}]
 
 # ---------------------------------------------------------------------------
-# out: from the feedback's bottom plate line along the right of the
-# amplifier, to its output at the top and the discriminator's input
+# out: from the feedback's bottom plate line up beside the amplifier to its
+# output, which faces the discriminator's input across the corridor
 
 set x_out [expr {$amp_right + 2.8}]
-set y_out_top [expr {$amp_top + 1.5}]
 lassign [chan::at csa_feedback out] xo yo
-lassign [chan::at csa_amp out] xa -
+lassign [chan::at csa_amp out] xa ya
 lassign [chan::at discriminator out] xd yd
-draw::path m3 0.4 $xo $yo $x_out $yo $x_out $y_out_top $xa $y_out_top
-draw::vwire m2 $xa [expr {$amp_top - 0.3}] $y_out_top 0.3
-chan::stack $xa $y_out_top 2 3
-chan::stack $x_out $yd 2 3
+draw::path m3 0.4 $xo $yo $x_out $yo $x_out $ya $xa $ya
+chan::stack $x_out $ya 2 3
 draw::path m2 0.3 $x_out $yd $xd $yd
 
 # ---------------------------------------------------------------------------
@@ -219,7 +218,7 @@ chan::port ibias_csa m2 $left [expr {$y_low - 0.15}] [expr {$left + 0.5}] [expr 
 # ibias_disc along the top of the gap and down beside the injector
 lassign [chan::at discriminator ibias_disc] xb -
 set y_disc [expr {$amp_bottom - 0.6}]
-set x_disc [expr {$inj_right + 6.5}]
+set x_disc [expr {$inj_right + 1.15}]
 draw::path m3 0.3 $xb [lindex [chan::pin discriminator ibias_disc] 3] $xb $y_disc $x_disc $y_disc $x_disc $bottom
 chan::port ibias_disc m3 [expr {$x_disc - 0.15}] $bottom [expr {$x_disc + 0.15}] [expr {$bottom + 0.5}]
 
@@ -227,7 +226,7 @@ chan::port ibias_disc m3 [expr {$x_disc - 0.15}] $bottom [expr {$x_disc + 0.15}]
 # discriminator ports
 
 lassign [chan::at discriminator vth] xt yt
-set x_vth [expr {$x_out + 5.5}]
+set x_vth [expr {$disc_left - 1.2}]
 draw::path m2 0.3 $xt $yt $x_vth $yt $x_vth $top
 chan::port vth m2 [expr {$x_vth - 0.15}] [expr {$top - 0.5}] [expr {$x_vth + 0.15}] $top
 
@@ -239,7 +238,7 @@ chan::port hit m3 [expr {$x_hit - 0.15}] [expr {$top - 0.5}] [expr {$x_hit + 0.1
 # ---------------------------------------------------------------------------
 # injector ports, up out of its pins, along the gap and down beside it
 
-foreach {name y xdown} [list vinj $y_vinj [expr {$inj_right + 3.5}] inj $y_inj [expr {$inj_right + 4.5}]] {
+foreach {name y xdown} [list vinj $y_vinj [expr {$inj_right + 0.7}] inj $y_inj [expr {$inj_right + 1.6}]] {
     lassign [chan::pin injector $name] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     draw::rect m1 $x1 $y1 $x2 [expr {$y + 0.2}]
@@ -257,19 +256,17 @@ lassign [chan::at trim_dac load_b] xb -
 set y_pin [expr {$dac_top - 0.5}]
 lassign [chan::at discriminator load_a] xda yda
 lassign [chan::at discriminator load_b] xdb ydb
-set y_track_a [expr {$y_pin - 2.3}]
-set y_track_b [expr {$y_pin - 3.3}]
-set length_b [expr {($y_pin - $y_track_b) + ($xb - $xdb) + ($y_track_b - $ydb)}]
-set length_a [expr {($y_pin - $y_track_a) + ($xa - $xda) + ($y_track_a - $yda)}]
-set jog [expr {max(0.0, ($length_b - $length_a) / 2.0)}]
-set y_jog [expr {$yda + 9.0}]
+set y_track_a [expr {$ydb - 1.5}]
+set length_a [expr {($y_track_a - $y_pin) + ($xa - $xda) + ($yda - $y_track_a)}]
+set length_b [expr {($ydb - $y_pin) + ($xb - $xdb)}]
+set jog [expr {max(0.0, ($length_a - $length_b) / 2.0)}]
 foreach {x y} [list $xa $y_pin $xb $y_pin $xda $yda $xdb $ydb] {
     chan::stack $x $y 3 4
 }
-draw::path m4 0.4 $xa $y_pin $xa $y_track_a [expr {$xda - $jog}] $y_track_a \
-    [expr {$xda - $jog}] $y_jog $xda $y_jog $xda $yda
-draw::path m4 0.4 $xb $y_pin $xb $y_track_b $xdb $y_track_b $xdb $ydb
-puts "LOADS $length_a + 2 * $jog, $length_b"
+draw::path m4 0.4 $xa $y_pin $xa $y_track_a $xda $y_track_a $xda $yda
+draw::path m4 0.4 $xb $y_pin $xb [expr {$ydb + $jog}] [expr {$xb - 1.0}] [expr {$ydb + $jog}] \
+    [expr {$xb - 1.0}] $ydb $xdb $ydb
+puts "LOADS $length_a, $length_b + 2 * $jog"
 
 foreach name {trim0 trim1 trim2 trim3 ibias_trim} {
     lassign [chan::at trim_dac $name] x -
@@ -315,15 +312,14 @@ draw::vwire m1 $x_spine 33.6 $vdd_hi 0.8
 # the feedback's vdd line along the right of its PMOS devices
 draw::hwire m1 45.7 $x_spine 34.0 0.5
 
+lassign [chan::at trim_dac vdd] - y_dac_vdd
 set x_vdd_right [expr {$disc_right + 2.0}]
-draw::vwire m1 $x_vdd_right $y_vdd_gap $vdd_hi 0.8
+draw::vwire m1 $x_vdd_right $y_dac_vdd $vdd_hi 0.8
+set y_inj_vdd [expr {$dac_top - 1.0}]
+set x_dac_vdd [expr {$dac_left + 0.5}]
 lassign [chan::at injector vdd] xi -
 lassign [chan::pin injector vdd] - yi
-draw::vwire m1 $xi $yi [expr {$y_vdd_gap + 0.25}] 0.29
-draw::hwire m1 [expr {$xi - 0.145}] $x_vdd_right $y_vdd_gap 0.5
-
-lassign [chan::at trim_dac vdd] x y
-draw::vwire m1 $x $y $vdd_hi 0.8
+draw::path m1 0.29 $xi $yi $xi $y_inj_vdd $x_dac_vdd $y_inj_vdd $x_dac_vdd $y_dac_vdd
 lassign [chan::at trim_dac vss] x y
 draw::vwire m1 $x $vss_lo $y 0.8
 

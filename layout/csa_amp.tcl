@@ -220,7 +220,7 @@ draw::hwire m2 [expr {[draw::sd Xcasn 0] - 0.16}] [expr {[draw::sd Xcasn 2] + 0.
 set xdi [expr {([draw::sd Xinput 3] + [draw::sd Xcasn 2]) / 2.0}]
 draw::vwire m2 $xdi $yd $ycs 0.3
 
-# out, up both inner columns to the top edge
+# out, up both inner columns
 set xout [draw::sd Xcasn 1]
 lassign [draw::sdy Xcasn] lo hi
 foreach y [list [expr {$lo + 1.2}] [expr {($lo + $hi) / 2.0}] [expr {$hi - 0.3}]] {
@@ -230,9 +230,16 @@ lassign [draw::sdy Xcasp] lo hi
 foreach y [list [expr {$lo + 0.6}] [expr {($lo + $hi) / 2.0}] [expr {$hi - 0.3}]] {
     tap_col Xcasp 1 $y
 }
-set ytop [expr {$vdd_y + 0.3}]
-draw::vwire m2 $xout [expr {$ycs + 0.6}] $ytop 0.3
-draw::pin out m2 [expr {$xout - 0.15}] [expr {$ytop - 0.5}] [expr {$xout + 0.15}] $ytop
+draw::vwire m2 $xout [expr {$ycs + 0.6}] $hi 0.3
+
+# out leaves by the left edge on metal3, between the two bias capacitors,
+# which puts the discriminator and Cf's bottom plate on one short run
+lassign [draw::bbox Xcap_vcn] - - - ycn_top
+set yexit [expr {$ycn_top + 0.45}]
+draw::via via2 $xout $yexit
+draw::rect m2 [expr {$xout - 0.16}] [expr {$yexit - 0.225}] [expr {$xout + 0.16}] [expr {$yexit + 0.225}]
+draw::hwire m3 -0.3 $xout $yexit 0.3
+draw::pin out m3 -0.3 [expr {$yexit - 0.15}] 0.2 [expr {$yexit + 0.15}]
 
 # drain_load, over out on metal3
 set ydl [expr {$yt + $hc + 1.6}]
