@@ -272,15 +272,61 @@ def read_trips(path):
         raise BlockError(f"{path}: {error}") from None
 
 
-def wire_capacitances(path=ROOT / "analog" / "channel.spice"):
-    """The channel's wire estimates between blocks, as {net: F}."""
-    wires = {}
-    for line in Path(path).read_text().splitlines():
+# the blocks' own ports on the channel's in and out
+WIRED_PORTS = {
+    "in": (("csa_amp", "in"), ("csa_feedback", "in"), ("injector", "in")),
+    "out": (("csa_amp", "out"), ("csa_feedback", "out"), ("discriminator", "out")),
+}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(word):
+    """A SPICE value such as 1.2f or 3.4e-16, in SI units."""
+    word = word.lower()
+    for suffix, scale in SCALE.items():
+        if word.endswith(suffix):
+            return float(word[:-1]) * scale
+    return float(word)
+
+
+def net_capacitances(path):
+    """Capacitance on every net of every subcircuit in a netlist, from its
+    capacitor lines, as {subcircuit: {net: F}}."""
+    subcircuits = {}
+    subcircuit = None
+    for line in Path(path).read_text().lower().splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("cwire_"):
-            wires[words[1]] = float(words[3].lower().replace("f", "e-15"))
-    if set(wires) != {"in", "out"}:
-        raise BlockError(f"{path}: expected wire estimates on in and out, found {sorted(wires)}")
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            subcircuit = subcircuits.setdefault(words[1], {})
+        elif words[0] == ".ends":
+            subcircuit = None
+        elif subcircuit is not None and words[0].startswith("c") and len(words) >= 4:
+            try:
+                value = spice_number(words[3])
+            except ValueError:
+                raise BlockError(f"{path}: no value in {line.strip()}") from None
+            for net in words[1:3]:
+                subcircuit[net] = subcircuit.get(net, 0.0) + value
+    return subcircuits
+
+
+def wire_capacitances(netlist):
+    """The top level's capacitance on in and out, as {net: F}: what the
+    channel's extraction carries on each net less what the blocks' own
+    extractions carry on their ports there."""
+    subcircuits = net_capacitances(netlist)
+    wires = {}
+    for net, ports in WIRED_PORTS.items():
+        cells = ["channel"] + [cell for cell, _ in ports]
+        missing = [cell for cell in cells if not subcircuits.get(cell)]
+        if missing:
+            raise BlockError(f"{netlist}: no extracted capacitance in {', '.join(missing)}")
+        blocks = sum(subcircuits[cell].get(port, 0.0) for cell, port in ports)
+        wires[net] = subcircuits["channel"].get(net, 0.0) - blocks
+        if wires[net] <= 0:
+            raise BlockError(f"{netlist}: the channel carries no more on {net} than its blocks")
     return wires
 
 
@@ -338,7 +384,7 @@ def read_parameters(folder, netlist):
     _, injector_noise = noise_groups(folder / "injector_noise.txt", netlist, "xinjector", "injector",
                                      [], "injector")
 
-    wires = wire_capacitances()
+    wires = wire_capacitances(netlist)
     cf = -capacitance(frequency, feedback["in_out"]) + amp_coupling
 
     # The pair's tail node delays part of gk: what is gone at CAPACITANCE_HZ

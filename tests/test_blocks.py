@@ -298,3 +298,19 @@ def test_without_listed_groups_every_device_is_other(tmp_path):
 def test_a_listing_that_does_not_add_up_or_fill_its_groups_is_refused(tmp_path, listed, scale):
     with pytest.raises(BlockError):
         amplifier_groups(noise_listing(tmp_path, listed, scale))
+
+
+# top-level wiring from the channel's extraction
+
+def test_wire_capacitances_take_the_blocks_off_the_channel():
+    wires = blocks.wire_capacitances(CASES / "wired_channel.spice")
+    assert wires["in"] == pytest.approx((6 + 1.2 - 2 - 0.9 - 1.1 - 0.5) * 1e-15)
+    assert wires["out"] == pytest.approx((1.2 + 3.5 - 2.5 - 0.9 - 0.3) * 1e-15)
+
+
+def test_wire_capacitances_need_the_extracted_channel(tmp_path):
+    netlist = tmp_path / "blocks.spice"
+    text = (CASES / "wired_channel.spice").read_text()
+    netlist.write_text(text[text.index(".subckt csa_amp"):])
+    with pytest.raises(BlockError, match="channel"):
+        blocks.wire_capacitances(netlist)
