@@ -158,3 +158,23 @@ The model's discriminator deck first copied `disc_delay.sp`, with the step at 2 
 ## `make typical` on a fresh clone
 
 The README's first command stopped on a fresh clone with "there is no file build/layout/csa_amp.gds", because `typical` ran `signoff sim` on a configuration that names the drawn blocks without building them first, and `.ci/run` always called `make layout` before anything else, so CI never saw it. `typical` now depends on `layout`, and `.ci/run` runs `make typical` first from the clean clone, which draws the four blocks and simulates the channel. In the `.ci/run` of a clean clone at ec1529d it gave both edges at typical (2029 and 3028 ns, gain 92.4 mV/fC). In the working tree, with `build/` and the virtual environment removed first, it took 1 min 53 s.
+
+## Blocks placed at twice their offsets
+
+The first `layout/channel.tcl` gave `getcell` its offsets as integers in Magic's internal units, and Magic read them in lambda, so every block landed at twice its offset while the wires, drawn in µm, stayed where they were meant. Magic's DRC was clean, because the wires ran in empty space, and `signoff extract` stopped at the missing DAC ports before it compared any net. The instance transforms in the written GDS showed it. Offsets now go in µm with the `um` suffix.
+
+## Generated cells of one name in two blocks
+
+The kit's generators name a device cell by its type and a short random tag, and every block's Magic session draws the same tags, so `csa_amp` and `discriminator` each hold a `sky130_fd_pr__nfet_01v8_56LQEF` of a different size. Read into one session for the top level, the later block would have used the earlier cell. The top-level script reads the blocks with `gds unique true`, which renames the later copies as they are read.
+
+## vdd strap across the feedback's PMOS devices
+
+The strap that brings the feedback's vdd to the corridor first started at the x of the block's vdd label, which sits on the line to the left of the PMOS devices, and so ran across all of them on metal1. `signoff extract signoff/channel.toml channel` reported `in` and `vdd` shorted. The strap now starts on the vdd line to the right of the PMOS devices.
+
+## out around the amplifier
+
+The amplifier brought `out` to its top edge, so the first top level took `out` from the feedback's line up the amplifier's side, across its top to the output and back down to the discriminator, about 80 µm in all. The channel's extraction carried 27.1 fF on `out`, of which the blocks' own extractions account for 18.9 fF, so the top level added 8.3 fF against the 5 fF estimate. The amplifier's `out` now leaves by its side at the height of the cascodes, between its two bias capacitors, and faces the discriminator's input across the corridor. Its own wiring on `out` rose from 6.0 to 7.2 fF, the top level's fell to 4.4 fF, and the total to 24.5 fF (`signoff extract` of the channel and the blocks, capacitors summed per net).
+
+## DAC lines side by side over the discriminator
+
+The DAC first stood right of the discriminator, and `load_a` and `load_b` ran 58 µm each on metal4, 1 µm apart, to the discriminator's load nodes. The extraction put 33.6 fF on `load_a`, 24.1 fF on `load_b` and 8.3 fF between them, where the two blocks alone carry 25.7 fF, 16.3 fF and 3.9 fF. The DAC now stands beside the injector with its outputs just under the load nodes, the two lines are 24 µm long and cross no other signal, and the figures are 28.4, 19.1 and 5.4 fF. The channel is 24 µm taller for it.
