@@ -55,10 +55,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../$< > magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "make layout: $* was not written (build/layout/$*/magic.log)"; tail -20 build/layout/$*/magic.log; exit 1; }
 
-# the drawn blocks side by side, for the README
+# the drawn channel, for the README
 pictures: doc/layout.png
 
-doc/layout.png: $(LAYOUT_BLOCKS:%=build/layout/%.gds) tools/layout_png.py
+doc/layout.png: build/layout/channel.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $@ $(filter %.gds,$^)
 
 # block simulations, the model and its trim search over the 30 mismatch

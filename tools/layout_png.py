@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pictures of the drawn blocks, from the GDS that make layout writes.
+"""Pictures of the drawn layouts, from the GDS that make layout writes.
 
 usage: layout_png.py OUT.png BLOCK.gds [BLOCK.gds ...]
 
@@ -16,8 +16,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 GAP_UM = 10.0
-WIDTH_PX = 1400
-HEIGHT_PX = 420
+WIDTH_PX = 1200
 
 
 def main(argv):
@@ -58,7 +57,8 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(out), WIDTH_PX, HEIGHT_PX)
+    box = top.dbbox()
+    view.save_image(str(out), WIDTH_PX, round(WIDTH_PX * box.height() / box.width()) + 40)
     print(f"wrote {out}")
 
 
