@@ -9,6 +9,8 @@
 * Every cell here and in the bits is the same stack of four 0.5/20 devices, W/L
 * 1/160 and 40 um2, for about 0.15 V of overdrive at the unit current.
 * W is 0.5 rather than 0.42 because the ss models reject a 0.42/20 device.
+* The gate line carries about 9 pF, so after power-up the currents take
+* tens of microseconds to settle while ibias_trim charges it.
 Xref1_1 ibias_trim ibias_trim ref1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xref1_2 ref1_1 ibias_trim ref1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xref1_3 ref1_2 ibias_trim ref1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -78,18 +80,11 @@ Xref17_2 ref17_1 ibias_trim ref17_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.
 Xref17_3 ref17_2 ibias_trim ref17_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xref17_4 ref17_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gate line wire estimate
-* The line carries about 9 pF of gate, so after power-up the currents take
-* tens of microseconds to settle while ibias_trim charges it.
-Cgate ibias_trim vss 3f
-
 * bit 0, one unit
 Xunit0_1_1 sink0 ibias_trim unit0_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit0_1_2 unit0_1_1 ibias_trim unit0_1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit0_1_3 unit0_1_2 ibias_trim unit0_1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit0_1_4 unit0_1_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wire estimate
-Csink0 sink0 vss 2f
 
 * bit 1, two units
 Xunit1_1_1 sink1 ibias_trim unit1_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -100,8 +95,6 @@ Xunit1_2_1 sink1 ibias_trim unit1_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=
 Xunit1_2_2 unit1_2_1 ibias_trim unit1_2_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit1_2_3 unit1_2_2 ibias_trim unit1_2_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit1_2_4 unit1_2_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wire estimate
-Csink1 sink1 vss 2f
 
 * bit 2, four units
 Xunit2_1_1 sink2 ibias_trim unit2_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -120,8 +113,6 @@ Xunit2_4_1 sink2 ibias_trim unit2_4_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=
 Xunit2_4_2 unit2_4_1 ibias_trim unit2_4_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit2_4_3 unit2_4_2 ibias_trim unit2_4_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit2_4_4 unit2_4_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wire estimate
-Csink2 sink2 vss 2f
 
 * bit 3, eight units
 Xunit3_1_1 sink3 ibias_trim unit3_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -156,8 +147,6 @@ Xunit3_8_1 sink3 ibias_trim unit3_8_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=
 Xunit3_8_2 unit3_8_1 ibias_trim unit3_8_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit3_8_3 unit3_8_2 ibias_trim unit3_8_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit3_8_4 unit3_8_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wire estimate
-Csink3 sink3 vss 3f
 
 * steering switches
 * 0.5/0.15 drops under 2 mV at 0.6 V with all eight units of bit 3
@@ -179,10 +168,5 @@ Xinv_p2 trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 Xinv_n2 trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinv_p3 trim3_n trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinv_n3 trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire estimates
-Cbar0 trim0_n vss 1f
-Cbar1 trim1_n vss 1f
-Cbar2 trim2_n vss 1f
-Cbar3 trim3_n vss 1f
 
 .ends trim_dac
