@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUT_BLOCKS := csa_amp csa_feedback discriminator injector
+LAYOUT_BLOCKS := csa_amp csa_feedback discriminator injector trim_dac
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv typical test corners layout pictures model datasheet trim_dac clean

@@ -1,0 +1,259 @@
+source [file join [file dirname [info script]] draw.tcl]
+load trim_dac -force
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+
+proc midy {name} {
+    lassign [draw::sdy $name] y1 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# centre of gate pad K of NAME on SIDE
+proc pad {name side k} {
+    lassign [lindex [draw::gate $name $side] $k] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# via2 with the wider metal that its enclosure rules ask for
+proc via2 {x y} {
+    draw::via via2 $x $y
+    draw::rect m2 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+    draw::rect m3 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+}
+
+# metal1 up to metal3 at x y
+proc stack {x y} {
+    draw::via via1 $x $y
+    via2 $x $y
+}
+
+# column J of NAME to a contact on the ring line at x RING
+proc toring {name j ring} {
+    set x [draw::sd $name $j]
+    set y [midy $name]
+    lassign [draw::sdy $name] sy1 sy2
+    draw::via mcon $ring $y
+    if {$x > $ring} {
+        draw::rect m1 [expr {$ring - 0.145}] $sy1 [expr {$x + 0.115}] $sy2
+    } else {
+        draw::rect m1 [expr {$x - 0.115}] $sy1 [expr {$ring + 0.145}] $sy2
+    }
+}
+
+# local interconnect between two ring lines
+proc lijoin {x1 y1 x2 y2} {
+    draw::rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+}
+
+# metal of an unused gate pad, grown away from the channel to its minimum area
+proc padmetal {name side} {
+    lassign [lindex [draw::gate $name $side] 0] x1 y1 x2 y2
+    set up [expr {$side eq "top" ? 0.07 : 0}]
+    set down [expr {$side eq "bot" ? 0.07 : 0}]
+    draw::rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03 - $down}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03 + $up}]
+}
+
+# gate pad K of NAME on SIDE carried out on metal1 to y TO
+proc padout {name side k to} {
+    lassign [lindex [draw::gate $name $side] $k] x1 y1 x2 y2
+    draw::rect m1 [expr {$x1 - 0.06}] [expr {min($to - 0.16, $y1 - 0.03)}] \
+        [expr {$x2 + 0.06}] [expr {max($to + 0.16, $y2 + 0.03)}]
+}
+
+# small devices in groups of three, one group per bit, above the array
+# Each group is steer_a, steer_b and the inverter's nfet, with its pfet above.
+# The cells keep a 1.4 um gap between rings, where every column leaves on
+# metal1 to a via, because two vias on the columns of one 0.15 um device
+# would sit closer than the metal1 spacing.
+set pitch 3.0
+set group 9.0
+set left 1.5
+proc groupx {b} { return [expr {$::left + $::group * $b}] }
+proc sinkx {b} { return [expr {[groupx $b] + 2.29}] }
+proc trimx {b} { return [expr {[groupx $b] + 5.29}] }
+
+# unit array
+# Every cell is one stack of four 0.5/20 devices drawn as one nf=4 device.
+# Only the outer columns are wired, so the three inner diffusions are the
+# stack's inner nodes. Drain on the left column, source on the right one.
+# The fifteen rows under the centre are mirrored above it, so every pair of
+# a bit's units, and of the reference cells, shares the array's centre. Bit 0
+# and one reference cell take the two middle rows, bit 0 half a row off
+# centre. Dummies with every column and gate on vss close both ends.
+set half {r 3 r 2 r 3 r 1 r 3 r 2 r 3 r}
+set order [concat d $half 0 r [lreverse $half] d]
+set gatex 50.0
+set y 0
+set index 0
+set lowest [dict create]
+foreach kind $order {
+    set name cell$index
+    # ring contacts on every other cell only, because those of two abutting
+    # cells meet closer than the contact spacing
+    set taps [expr {$index % 2 ? {} : {viagl 100 viagr 100}}]
+    draw::device $nfet $name 0 $y w 0.5 l 20 nf 4 guard 1 {*}$taps
+    lassign [draw::bbox $name] x1 y1 x2 y2
+    set drain [draw::sd $name 0]
+    set source [draw::sd $name 4]
+    set ymid [midy $name]
+    lassign [draw::sdy $name] sy1 sy2
+    set pads [draw::gate $name top]
+    set topy [lindex [pad $name top 0] 1]
+
+    if {$kind eq "d"} {
+        lassign [pad $name bot 0] - boty
+        draw::hwire m1 [expr {$drain - 0.115}] $x2 $boty 0.23
+        for {set j 0} {$j < 5} {incr j} {
+            set x [draw::sd $name $j]
+            draw::rect m1 [expr {$x - 0.115}] $boty [expr {$x + 0.115}] [expr {$sy1 + 0.1}]
+        }
+    } else {
+        draw::hwire m1 [expr {$source - 0.115}] $x2 $ymid 0.3
+
+        # gate strip along the top pads, to the ibias_trim line
+        set start [expr {[lindex $pads 0 0] - 0.06}]
+        if {$kind eq "r"} {
+            set start [expr {$drain - 0.115}]
+            draw::rect m1 [expr {$drain - 0.115}] [expr {$sy2 - 0.1}] [expr {$drain + 0.115}] $topy
+        }
+        draw::hwire m1 $start [expr {[lindex $pads end 2] + 0.06}] $topy 0.23
+        draw::via via1 $gatex $topy
+        set gatetop $topy
+        if {$kind ne "r"} {
+            draw::via via1 $drain $ymid
+            draw::hwire m2 $drain [sinkx $kind] $ymid 0.3
+            via2 [sinkx $kind] $ymid
+            if {![dict exists $lowest $kind]} { dict set lowest $kind $ymid }
+        }
+    }
+    set y $y2
+    incr index
+}
+set arraytop $y
+set arrayright [lindex [draw::bbox cell0] 2]
+
+# ibias_trim line down to its pin
+draw::vwire m2 $gatex -1.0 $gatetop 0.3
+draw::pin ibias_trim m2 [expr {$gatex - 0.15}] -1.0 [expr {$gatex + 0.15}] -0.5
+
+# vss on both ring lines and the bottom rail
+draw::vwire m1 0 0 $arraytop 0.26
+draw::vwire m1 $arrayright 0 $arraytop 0.26
+draw::hwire m1 0 $arrayright 0 0.29
+for {set x 1.0} {$x < $arrayright - 0.5} {set x [expr {$x + 2.0}]} {
+    draw::via mcon $x 0
+}
+draw::pin vss m1 40.0 -0.145 42.0 0.145
+
+# switch and inverter rows
+set ny [expr {$arraytop + 1.3}]
+for {set b 0} {$b < 4} {incr b} {
+    set x [groupx $b]
+    draw::device $nfet steer_a$b $x $ny w 0.5 l 0.15 nf 1 guard 1
+    draw::device $nfet steer_b$b [expr {$x + $pitch}] $ny w 0.5 l 0.15 nf 1 guard 1
+    draw::device $nfet inv_n$b [expr {$x + 2 * $pitch}] $ny w 0.42 l 0.15 nf 1 guard 1
+}
+set ntop 0
+foreach name [list steer_a0 inv_n0] {
+    set ntop [expr {max($ntop, [lindex [draw::bbox $name] 3])}]
+}
+set trimy [expr {$ntop + 0.55}]
+set loaday [expr {$trimy + 0.8}]
+set loadby [expr {$loaday + 0.8}]
+set py [expr {$loadby + 0.8}]
+set belowy [expr {$ny - 0.5}]
+for {set b 0} {$b < 4} {incr b} {
+    draw::device $pfet inv_p$b [expr {[groupx $b] + 2 * $pitch}] $py w 0.42 l 0.15 nf 1 guard 1
+}
+set ptop [lindex [draw::bbox inv_p0] 3]
+set top [expr {$ptop + 0.5}]
+
+for {set b 0} {$b < 4} {incr b} {
+    set a steer_a$b
+    set s steer_b$b
+    set n inv_n$b
+    set p inv_p$b
+    lassign [draw::bbox $a] ax1 - ax2 -
+    lassign [draw::bbox $s] sx1 - sx2 -
+    lassign [draw::bbox $n] nx1 - nx2 -
+    set ymid [midy $a]
+
+    # substrate rings onto the array's top ring
+    foreach name [list $a $s $n] {
+        lassign [draw::bbox $name] x1 y1 - -
+        lijoin [expr {$x1 + 0.4}] $arraytop [expr {$x1 + 0.6}] $y1
+    }
+
+    # load_a from steer_a's left column
+    set loadax [expr {$ax1 - 0.35}]
+    draw::hwire m1 $loadax [draw::sd $a 0] $ymid 0.23
+    draw::via via1 $loadax $ymid
+    draw::vwire m2 $loadax $ymid $loaday 0.3
+    via2 $loadax $loaday
+
+    # sink between the two switches, up from the array
+    draw::hwire m1 [draw::sd $a 1] [draw::sd $s 0] $ymid 0.23
+    stack [sinkx $b] $ymid
+    draw::vwire m3 [sinkx $b] [dict get $lowest $b] $ymid 0.3
+
+    # load_b from steer_b's right column
+    set loadbx [expr {$sx2 + 0.35}]
+    draw::hwire m1 [draw::sd $s 1] $loadbx $ymid 0.23
+    draw::via via1 $loadbx $ymid
+    draw::vwire m2 $loadbx $ymid $loadby 0.3
+    via2 $loadbx $loadby
+
+    # inverter sources on their rings, vdd's ring on the top rail
+    toring $n 0 $nx1
+    toring $p 0 $nx1
+    draw::via mcon [lindex [draw::center $p] 0] $ptop
+
+    # trim from its pin to steer_b's gate and the inverter's gates
+    lassign [pad $s top 0] sgx -
+    lassign [pad $n top 0] igx igy
+    lassign [pad $p bot 0] - pgy
+    padout $s top 0 $trimy
+    draw::vwire m1 $igx $igy $pgy 0.29
+    stack $sgx $trimy
+    stack $igx $trimy
+    draw::hwire m3 $sgx $igx $trimy 0.3
+    draw::vwire m3 [trimx $b] -0.7 $trimy 0.3
+    via2 [trimx $b] -0.7
+    draw::pin trim$b m2 [expr {[trimx $b] - 0.15}] -1.0 [expr {[trimx $b] + 0.15}] -0.5
+
+    # complement from the inverter's drains to steer_a's gate, under the row
+    set barx [expr {$nx2 + 0.35}]
+    draw::hwire m1 [draw::sd $n 1] $barx [midy $n] 0.23
+    draw::via via1 $barx [midy $n]
+    draw::hwire m1 [draw::sd $p 1] $barx [midy $p] 0.23
+    draw::via via1 $barx [midy $p]
+    draw::vwire m2 $barx $belowy [midy $p] 0.3
+    lassign [pad $a bot 0] agx -
+    padout $a bot 0 $belowy
+    draw::via via1 $agx $belowy
+    draw::hwire m2 $agx $barx $belowy 0.3
+
+    padmetal $a top
+    padmetal $s bot
+    padmetal $n bot
+    padmetal $p top
+}
+
+# load buses and their pins
+set lastb 3
+set loadapin [expr {[groupx 0] - 0.35}]
+set loadbpin [expr {$loadapin + 2.0}]
+draw::hwire m3 $loadapin [expr {[groupx $lastb] - 0.35}] $loaday 0.3
+draw::hwire m3 [expr {$loadbpin - 0.15}] [expr {[lindex [draw::bbox steer_b$lastb] 2] + 0.35}] $loadby 0.3
+draw::vwire m3 $loadapin $loaday $top 0.3
+draw::vwire m3 $loadbpin $loadby $top 0.3
+draw::pin load_a m3 [expr {$loadapin - 0.15}] [expr {$top - 0.5}] [expr {$loadapin + 0.15}] $top
+draw::pin load_b m3 [expr {$loadbpin - 0.15}] [expr {$top - 0.5}] [expr {$loadbpin + 0.15}] $top
+
+# vdd rail on the pfets' top rings
+draw::hwire m1 0 $arrayright $ptop 0.29
+draw::pin vdd m1 40.0 [expr {$ptop - 0.145}] 42.0 [expr {$ptop + 0.145}]
+
+puts "trim_dac outline: [format %.2f $arrayright] x [format %.2f [expr {$top + 1.0}]] um"
+draw::finish trim_dac
