@@ -160,7 +160,7 @@ foreach name [list steer_a0 inv_n0] {
 }
 set trimy [expr {$ntop + 0.55}]
 set loaday [expr {$trimy + 0.8}]
-set loadby [expr {$loaday + 0.8}]
+set loadby [expr {$loaday + 2.0}]
 set py [expr {$loadby + 0.8}]
 set belowy [expr {$ny - 0.5}]
 for {set b 0} {$b < 4} {incr b} {
