@@ -61,11 +61,7 @@ proc padout {name side k to} {
         [expr {$x2 + 0.06}] [expr {max($to + 0.16, $y2 + 0.03)}]
 }
 
-# small devices in groups of three, one group per bit, above the array
-# Each group is steer_a, steer_b and the inverter's nfet, with its pfet above.
-# The cells keep a 1.4 um gap between rings, where every column leaves on
-# metal1 to a via, because two vias on the columns of one 0.15 um device
-# would sit closer than the metal1 spacing.
+# bit groups above the array, and the sink and trim lines under them
 set pitch 3.0
 set group 9.0
 set left 1.5
@@ -102,6 +98,7 @@ foreach kind $order {
     set topy [lindex [pad $name top 0] 1]
 
     if {$kind eq "d"} {
+        # dummy, columns down to the bottom gate pads
         lassign [pad $name bot 0] - boty
         draw::hwire m1 [expr {$drain - 0.115}] $x2 $boty 0.23
         for {set j 0} {$j < 5} {incr j} {
@@ -114,6 +111,7 @@ foreach kind $order {
         # gate strip along the top pads, to the ibias_trim line
         set start [expr {[lindex $pads 0 0] - 0.06}]
         if {$kind eq "r"} {
+            # reference, drain onto its own gate strip
             set start [expr {$drain - 0.115}]
             draw::rect m1 [expr {$drain - 0.115}] [expr {$sy2 - 0.1}] [expr {$drain + 0.115}] $topy
         }
@@ -121,6 +119,7 @@ foreach kind $order {
         draw::via via1 $gatex $topy
         set gatetop $topy
         if {$kind ne "r"} {
+            # bit unit, drain to its sink line
             draw::via via1 $drain $ymid
             draw::hwire m2 $drain [sinkx $kind] $ymid 0.3
             via2 [sinkx $kind] $ymid
@@ -147,6 +146,10 @@ for {set x 1.0} {$x < $arrayright - 0.5} {set x [expr {$x + 2.0}]} {
 draw::pin vss m1 40.0 -0.145 42.0 0.145
 
 # switch and inverter rows
+# Each bit's group is steer_a, steer_b and the inverter's nfet, with its pfet
+# above. The cells keep a 1.4 um gap between rings, where every column leaves
+# on metal1 to a via, because vias on both columns of one 0.15 um device would
+# sit closer than the metal1 spacing.
 set ny [expr {$arraytop + 1.3}]
 for {set b 0} {$b < 4} {incr b} {
     set x [groupx $b]
@@ -241,11 +244,10 @@ for {set b 0} {$b < 4} {incr b} {
 }
 
 # load buses and their pins
-set lastb 3
 set loadapin [expr {[groupx 0] - 0.35}]
 set loadbpin [expr {$loadapin + 2.0}]
-draw::hwire m3 $loadapin [expr {[groupx $lastb] - 0.35}] $loaday 0.3
-draw::hwire m3 [expr {$loadbpin - 0.15}] [expr {[lindex [draw::bbox steer_b$lastb] 2] + 0.35}] $loadby 0.3
+draw::hwire m3 $loadapin [expr {[groupx 3] - 0.35}] $loaday 0.3
+draw::hwire m3 [expr {$loadbpin - 0.15}] [expr {[lindex [draw::bbox steer_b3] 2] + 0.35}] $loadby 0.3
 draw::vwire m3 $loadapin $loaday $top 0.3
 draw::vwire m3 $loadbpin $loadby $top 0.3
 draw::pin load_a m3 [expr {$loadapin - 0.15}] [expr {$top - 0.5}] [expr {$loadapin + 0.15}] $top
