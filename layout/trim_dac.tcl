@@ -61,13 +61,20 @@ proc padout {name side k to} {
         [expr {$x2 + 0.06}] [expr {max($to + 0.16, $y2 + 0.03)}]
 }
 
-# bit groups above the array, and the sink and trim lines under them
+# bit groups above the array, bit 3 on the left
 set pitch 3.0
 set group 9.0
 set left 1.5
-proc groupx {b} { return [expr {$::left + $::group * $b}] }
+proc groupx {b} { return [expr {$::left + $::group * (3 - $b)}] }
 proc sinkx {b} { return [expr {[groupx $b] + 2.29}] }
 proc trimx {b} { return [expr {[groupx $b] + 5.29}] }
+
+# sink lines
+# Every sink line is on load_a or load_b through its switch, so it runs
+# beside the array on metal3, clear of the gate line: drawn over the cells'
+# gates, sink3 carried 45 fF and doubled the discriminator's delay.
+proc trunkx {b} { return [expr {-1.0 - 1.2 * (3 - $b)}] }
+proc tracky {b} { return [expr {$::arraytop + 0.5 + 0.6 * (3 - $b)}] }
 
 # unit array
 # Every cell is one stack of four 0.5/20 devices drawn as one nf=4 device.
@@ -121,8 +128,8 @@ foreach kind $order {
         if {$kind ne "r"} {
             # bit unit, drain to its sink line
             draw::via via1 $drain $ymid
-            draw::hwire m2 $drain [sinkx $kind] $ymid 0.3
-            via2 [sinkx $kind] $ymid
+            draw::hwire m2 [trunkx $kind] $drain $ymid 0.3
+            via2 [trunkx $kind] $ymid
             if {![dict exists $lowest $kind]} { dict set lowest $kind $ymid }
         }
     }
@@ -139,7 +146,7 @@ draw::pin ibias_trim m2 [expr {$gatex - 0.15}] -1.0 [expr {$gatex + 0.15}] -0.5
 # vss on both ring lines and the bottom rail
 draw::vwire m1 0 0 $arraytop 0.26
 draw::vwire m1 $arrayright 0 $arraytop 0.26
-draw::hwire m1 0 $arrayright 0 0.29
+draw::hwire m1 [trunkx 0] $arrayright 0 0.29
 for {set x 1.0} {$x < $arrayright - 0.5} {set x [expr {$x + 2.0}]} {
     draw::via mcon $x 0
 }
@@ -150,7 +157,7 @@ draw::pin vss m1 40.0 -0.145 42.0 0.145
 # above. The cells keep a 1.4 um gap between rings, where every column leaves
 # on metal1 to a via, because vias on both columns of one 0.15 um device would
 # sit closer than the metal1 spacing.
-set ny [expr {$arraytop + 1.3}]
+set ny [expr {$arraytop + 3.5}]
 for {set b 0} {$b < 4} {incr b} {
     set x [groupx $b]
     draw::device $nfet steer_a$b $x $ny w 0.5 l 0.15 nf 1 guard 1
@@ -195,10 +202,14 @@ for {set b 0} {$b < 4} {incr b} {
     draw::vwire m2 $loadax $ymid $loaday 0.3
     via2 $loadax $loaday
 
-    # sink between the two switches, up from the array
+    # sink between the two switches, from its line beside the array
     draw::hwire m1 [draw::sd $a 1] [draw::sd $s 0] $ymid 0.23
     stack [sinkx $b] $ymid
-    draw::vwire m3 [sinkx $b] [dict get $lowest $b] $ymid 0.3
+    draw::vwire m3 [sinkx $b] [tracky $b] $ymid 0.3
+    via2 [sinkx $b] [tracky $b]
+    draw::hwire m2 [trunkx $b] [sinkx $b] [tracky $b] 0.3
+    via2 [trunkx $b] [tracky $b]
+    draw::vwire m3 [trunkx $b] [dict get $lowest $b] [tracky $b] 0.3
 
     # load_b from steer_b's right column
     set loadbx [expr {$sx2 + 0.35}]
@@ -244,17 +255,17 @@ for {set b 0} {$b < 4} {incr b} {
 }
 
 # load buses and their pins
-set loadapin [expr {[groupx 0] - 0.35}]
+set loadapin [expr {[groupx 3] - 0.35}]
 set loadbpin [expr {$loadapin + 2.0}]
-draw::hwire m3 $loadapin [expr {[groupx 3] - 0.35}] $loaday 0.3
-draw::hwire m3 [expr {$loadbpin - 0.15}] [expr {[lindex [draw::bbox steer_b3] 2] + 0.35}] $loadby 0.3
+draw::hwire m3 $loadapin [expr {[groupx 0] - 0.35}] $loaday 0.3
+draw::hwire m3 [expr {$loadbpin - 0.15}] [expr {[lindex [draw::bbox steer_b0] 2] + 0.35}] $loadby 0.3
 draw::vwire m3 $loadapin $loaday $top 0.3
 draw::vwire m3 $loadbpin $loadby $top 0.3
 draw::pin load_a m3 [expr {$loadapin - 0.15}] [expr {$top - 0.5}] [expr {$loadapin + 0.15}] $top
 draw::pin load_b m3 [expr {$loadbpin - 0.15}] [expr {$top - 0.5}] [expr {$loadbpin + 0.15}] $top
 
 # vdd rail on the pfets' top rings
-draw::hwire m1 0 $arrayright $ptop 0.29
+draw::hwire m1 [trunkx 0] $arrayright $ptop 0.29
 draw::pin vdd m1 40.0 [expr {$ptop - 0.145}] 42.0 [expr {$ptop + 0.145}]
 
 puts "trim_dac outline: [format %.2f $arrayright] x [format %.2f [expr {$top + 1.0}]] um"
