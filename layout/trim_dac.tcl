@@ -70,9 +70,10 @@ proc sinkx {b} { return [expr {[groupx $b] + 2.29}] }
 proc trimx {b} { return [expr {[groupx $b] + 5.29}] }
 
 # sink lines
-# Every sink line is on load_a or load_b through its switch, so it runs
-# beside the array on metal3, clear of the gate line: drawn over the cells'
-# gates, sink3 carried 45 fF and doubled the discriminator's delay.
+# Each sink line reaches load_a or load_b through its switch, so it runs
+# beside the array on metal3, away from the gate line. Drawn across the
+# cells' gates, sink3 carried 45 fF and doubled the discriminator's delay at
+# 30 mV of overdrive; here it carries 13 fF.
 proc trunkx {b} { return [expr {-1.0 - 1.2 * (3 - $b)}] }
 proc tracky {b} { return [expr {$::arraytop + 0.5 + 0.6 * (3 - $b)}] }
 
