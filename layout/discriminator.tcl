@@ -109,10 +109,10 @@ draw::rect m1 [expr {[draw::sd Xmirror 1] - 0.115}] $sy1 [expr {[draw::sd Xdiode
 # Abutting cells of different sizes put their ring contacts too close
 # together, so these get rings of their own, joined in local interconnect.
 set by [expr {$mtop + 0.5}]
-draw::device $nlvt Xfloor 14.0 $by w 1 l 0.5 nf 1 guard 1
+draw::device $nlvt Xfloor 14.0 $by w 2 l 0.5 nf 1 guard 1
 draw::device $nfet Xgain 16.43 $by w 1 l 0.5 nf 1 guard 1
 draw::device $nfet Xrefdiode 21.0 $by w 2 l 4 nf 1 guard 1
-draw::device $nfet Xrefsink 26.93 $by w 1 l 4 nf 1 guard 1
+draw::device $nfet Xrefsink 26.93 $by w 1.1 l 4 nf 1 guard 1
 draw::device $nfet Xinvn 39.43 $by w 0.42 l 0.15 nf 1 guard 1
 foreach name {Xfloor Xrefdiode Xrefsink Xgain Xinvn} {
     lassign [draw::bbox $name] x1 y1 x2 y2
@@ -196,7 +196,9 @@ via2 $loadbx $loadby
 via2 $loadbx $outputy
 draw::hwire m2 [draw::sd Xmirror 0] $loadbx $outputy 0.3
 draw::via via1 [draw::sd Xmirror 0] $outputy
-set sourcey [midy Xfloor]
+# Xfloor's contacts sit low on its columns, clear of the load_b strap to Xgain
+# that crosses the upper half of the cell.
+set sourcey [expr {[lindex [draw::sdy Xfloor] 0] + 0.4}]
 via2 $loadbx $sourcey
 draw::hwire m2 $loadbx [draw::sd Xfloor 0] $sourcey 0.3
 draw::via via1 [draw::sd Xfloor 0] $sourcey
