@@ -27,14 +27,16 @@ Xinput load_a out common common sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7
 Xthreshold load_b vth common common sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * mirror load
-* 0.6/10 keeps the low gm of a long device with twice the area of 0.42/7, so
-* its mismatch is under 0.8 mV at the input. Drawn, load_a and load_b carry
-* about 18 and 9 fF of wiring. The trim DAC adds 8 fF on load_a and 7 to 22 fF
-* on load_b, most of it when load_b is low and its unit stacks leave saturation.
-* With the DAC at code 8 the block answers 30 mV of overdrive in 40 to 59 ns
-* over the corners, while a 1 fC hit stays above the threshold for 50 to 72 ns.
-Xdiode load_a load_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xmirror load_b load_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 0.5/8.35 has the W/L, and so the low gm, of 0.6/10 with 70% of its gate,
+* which shortens the mirror's time constant. By area its mismatch is about 1.2
+* times that of 0.6/10. Drawn, load_a and load_b carry about 17 and 9 fF of
+* wiring. The trim DAC adds about 8 fF on load_a and 6 to 21 fF on load_b at
+* typical, most of it while load_b is low and the DAC's unit stacks are out of
+* saturation. With the DAC at code 8 the block answers 30 mV of overdrive in 38
+* to 55 ns over the corners, while a 1 fC hit stays above the threshold for 50
+* to 72 ns.
+Xdiode load_a load_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmirror load_b load_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * second stage
 * W/L of 2 trips near 0.66 V, well below load_a, to shorten the swing on load_b. This costs about -0.9 mV of systematic offset.

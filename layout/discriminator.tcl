@@ -71,23 +71,30 @@ proc lijoin {x1 y1 x2 y2} {
 }
 
 # mirror row
-# Xmirror and Xdiode are single 0.6/10 fingers in cells of their own, sources
+# Xmirror and Xdiode are single 0.5/8.35 fingers in cells of their own, sources
 # on the shared ring between them, so the two mirror each other. Full-size
 # dummies with every terminal on vss close both ends of the row. Xmirror is on
-# the pair's side to keep load_b short.
+# the pair's side to keep load_b short. The row starts at x = 1 so that its
+# ring still runs under the middle row's last cell.
 set my 0
-draw::device $nfet dummy_left 0 $my w 0.6 l 10 nf 1 guard 1
-draw::device $nfet Xmirror 11.43 $my w 0.6 l 10 nf 1 guard 1
-draw::device $nfet Xdiode 22.86 $my w 0.6 l 10 nf 1 guard 1
-draw::device $nfet dummy_right 34.29 $my w 0.6 l 10 nf 1 guard 1
+set x 1.0
+set bounds [list $x]
+foreach name {dummy_left Xmirror Xdiode dummy_right} {
+    draw::device $nfet $name $x $my w 0.5 l 8.35 nf 1 guard 1
+    set x [lindex [draw::bbox $name] 2]
+    lappend bounds $x
+}
 set mtop [lindex [draw::bbox Xdiode] 3]
+set shared [lindex $bounds 2]
 
 # vss rail on the bottom ring
 draw::hwire m1 0 45.72 $my 0.29
-for {set x 1.0} {$x < 45.0} {set x [expr {$x + 2.0}]} {
-    if {abs($x - 11.43) > 0.6 && abs($x - 22.86) > 0.6 && abs($x - 34.29) > 0.6} {
-        draw::via mcon $x $my
+for {set x 2.0} {$x < [lindex $bounds end] - 0.6} {set x [expr {$x + 2.0}]} {
+    set clear 1
+    foreach b $bounds {
+        if {abs($x - $b) <= 0.6} { set clear 0 }
     }
+    if {$clear} { draw::via mcon $x $my }
 }
 
 # dummies on vss
@@ -101,14 +108,14 @@ foreach name {dummy_left dummy_right} {
 # diode and sources
 tie Xdiode 1 top 0
 set y [midy Xdiode]
-draw::via mcon 22.86 $y
+draw::via mcon $shared $y
 lassign [draw::sdy Xdiode] sy1 sy2
 draw::rect m1 [expr {[draw::sd Xmirror 1] - 0.115}] $sy1 [expr {[draw::sd Xdiode 0] + 0.115}] $sy2
 
 # middle row
 # Abutting cells of different sizes put their ring contacts too close
 # together, so these get rings of their own, joined in local interconnect.
-set by [expr {$mtop + 0.5}]
+set by [expr {$mtop + 0.6}]
 draw::device $nlvt Xfloor 14.0 $by w 2 l 0.5 nf 1 guard 1
 draw::device $nfet Xgain 16.43 $by w 1 l 0.5 nf 1 guard 1
 draw::device $nfet Xrefdiode 21.0 $by w 2 l 4 nf 1 guard 1
