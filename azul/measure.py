@@ -5,6 +5,7 @@ not really measure, so a bench that loses a trace fails instead of passing.
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -336,39 +337,167 @@ def read_gate_nets(path):
     return gates
 
 
-def noise_group(device, groups, other, blocks, gates):
-    """Name of the first group that holds the device, else `other`.
+def netlist_lines(path):
+    """Lines of a SPICE file in lower case, continuations joined, without
+    comments, blank lines or a .control section."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = []
+    control = False
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
 
-    A group is (name, block instance, gate nets), where None takes any gate;
-    `blocks` maps a block instance to its subcircuit, and `gates` is what
-    read_gate_nets gives. A device in a listed block whose gate is not known
-    is an error, because it would silently fall into the wrong group.
+
+def read_device_nets(paths, top):
+    """Nets on the terminals of every device inside the top-level instance
+    `top`, as {device path: (model, nets)}, read from the netlists in the
+    order that ngspice reads them.
+
+    A device's path is the one ngspice gives it (xchannel.xamp.x12). Each net
+    is named as `top`'s own subcircuit sees it: its ports and nets as they
+    are (in, out), and a net inside a block instance with the instance in
+    front (xamp.vbp). A flat extraction of the whole channel names its nets
+    inside a block xamp_vbp, so both read alike once a block is known by the
+    prefix of its nets.
     """
-    parts = device.lower().split(".")
-    if len(parts) < 4 or parts[0] != "xchannel" or parts[1] not in blocks:
+    subcircuits = {}
+    instances = {}
+    for path in paths:
+        inside = None
+        for line in netlist_lines(path):
+            words = [word for word in line.split() if "=" not in word and word != "params:"]
+            if words[0] == ".subckt":
+                inside = words[1]
+                # ngspice keeps the first definition of a subcircuit
+                if inside not in subcircuits:
+                    subcircuits[inside] = (words[2:], [])
+                    body = subcircuits[inside][1]
+                else:
+                    body = []
+            elif words[0] == ".ends":
+                inside = None
+            elif inside:
+                body.append(words)
+            elif words[0].startswith("x"):
+                instances[words[0]] = words
+    if top not in instances:
+        raise MeasureError(f"no instance {top} at the top level")
+    name = instances[top][-1]
+    if name not in subcircuits:
+        raise MeasureError(f"{top}: no subcircuit {name}")
+
+    devices = {}
+
+    def expand(subcircuit, prefix, path, nets):
+        ports, body = subcircuits[subcircuit]
+        if len(ports) != len(nets):
+            raise MeasureError(f"{path}: {len(nets)} nets on the {len(ports)} ports of {subcircuit}")
+        outside = dict(zip(ports, nets))
+        for words in body:
+            device = f"{path}.{words[0]}"
+            local = [outside.get(net, net if net == "0" else prefix + net) for net in words[1:-1]]
+            model = words[-1]
+            if words[0].startswith("x") and model in subcircuits:
+                expand(model, f"{prefix}{words[0]}.", device, local)
+            elif words[0].startswith(("x", "m")):
+                devices[device] = (model, tuple(local))
+
+    ports = subcircuits[name][0]
+    expand(name, "", top, ports)
+    if not devices:
+        raise MeasureError(f"{top}: no device")
+    return devices
+
+
+def net_owner(net, blocks):
+    """The block whose own net `net` is (xamp.vbp or xamp_vbp), else None."""
+    return next((block for block in blocks if net.startswith((f"{block}.", f"{block}_"))), None)
+
+
+def device_blocks(devices, blocks):
+    """Block of every device of read_device_nets, as {device: (block, gate,
+    capacitor)}: the gate net as the block names it (None on a device that
+    is not a MOSFET), and whether drain and source share a net, as on a MOS
+    capacitor. The block is None for a device that fits no block or more
+    than one.
+
+    A device is a block's when each of its nets is the block's own or one of
+    the top's nets that the block's other devices reach, since a flat
+    netlist keeps no block instance.
+    """
+    reached = {block: set() for block in blocks}
+    for _, nets in devices.values():
+        owners = {net_owner(net, blocks) for net in nets}
+        for block in owners - {None}:
+            reached[block].update(net for net in nets if net_owner(net, blocks) is None)
+
+    found = {}
+    for device, (model, nets) in devices.items():
+        fits = set(blocks)
+        for net in nets:
+            owner = net_owner(net, blocks)
+            fits &= {owner} if owner else {block for block in blocks if net in reached[block]}
+        if len(fits) != 1:
+            found[device] = (None, None, False)
+            continue
+        block = fits.pop()
+        if "fet" in model and len(nets) == 4:
+            gate = nets[1][len(block) + 1:] if net_owner(nets[1], blocks) else nets[1]
+            found[device] = (block, gate, nets[0] == nets[2])
+        else:
+            found[device] = (block, None, False)
+    return found
+
+
+def noise_group(device, groups, other, top, placed):
+    """Name of the first group that holds a device of the noise listing, else `other`.
+
+    A group is (name, block, gate nets, capacitors), where None takes any
+    gate and capacitors says whether a MOS capacitor may join. `placed` is
+    what device_blocks gives. A device inside `top` that the netlist does
+    not hold is an error, because it would silently fall into the wrong
+    group.
+    """
+    name = device.lower()
+    if not name.startswith(f"{top}."):
         return other
-    key = (blocks[parts[1]], parts[2])
-    if key not in gates:
-        raise MeasureError(f"{device}: no gate net for {key[1]} in {key[0]}")
-    for name, block, nets in groups:
-        if parts[1] == block and (nets is None or gates[key] in nets):
-            return name
+    instance = name if name in placed else name.rpartition(".")[0]
+    if instance not in placed:
+        raise MeasureError(f"{device}: not in the netlist")
+    block, gate, capacitor = placed[instance]
+    for group, owner, nets, capacitors in groups:
+        if block == owner and (nets is None or gate in nets) and (capacitors or not capacitor):
+            return group
     return other
 
 
-def group_noise(devices, groups, other, blocks, gates):
+def group_noise(devices, groups, other, top, placed):
     """rms of each group of devices, in V, in the order of `groups` and then `other`.
 
-    A listed group that no device falls into means that the devices or their
-    nets have changed, so it is an error rather than a zero.
+    A group that no device falls into means that the devices or their nets
+    have changed, so it is an error rather than a zero.
     """
-    members = {name: [] for name, _, _ in groups}
+    members = {name: [] for name, *_ in groups}
     members[other] = []
     for device, rms in devices.items():
-        members[noise_group(device, groups, other, blocks, gates)].append(rms)
-    empty = [name for name, _, _ in groups if not members[name]]
+        members[noise_group(device, groups, other, top, placed)].append(rms)
+    empty = [name for name, values in members.items() if not values]
     if empty:
-        raise MeasureError(f"no device in {', '.join(dict.fromkeys(empty))}")
+        raise MeasureError(f"no device in {', '.join(empty)}")
     return {name: root_sum_square(values) for name, values in members.items()}
 
 

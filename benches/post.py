@@ -10,17 +10,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from azul import measure  # noqa: E402
 
-# noise groups at out: block instance and the nets on the devices' gates,
-# None for any gate; the first group that holds a device wins
+# noise groups at out: block instance, the nets on the devices' gates (None
+# for any gate) and whether a MOS capacitor may join; the first group that
+# holds a device wins. The channel joins xg to x, where CX sits too.
 NOISE_GROUPS = [
-    ("noise_ml_uv", "xfeedback", {"xg"}),
-    ("noise_krummenacher_uv", "xfeedback", None),
-    ("noise_input_uv", "xamp", {"in"}),
-    ("noise_load_uv", "xamp", {"vbp"}),
-    ("noise_cascode_bias_uv", "xamp", None),
+    ("noise_ml_uv", "xfeedback", {"x", "xg"}, False),
+    ("noise_krummenacher_uv", "xfeedback", None, True),
+    ("noise_input_uv", "xamp", {"in"}, True),
+    ("noise_load_uv", "xamp", {"vbp"}, True),
+    ("noise_cascode_bias_uv", "xamp", None, True),
 ]
-NOISE_BLOCKS = {"xamp": "csa_amp", "xfeedback": "csa_feedback"}
 OTHER_NOISE = "noise_other_uv"
+CHANNEL = "xchannel"
 
 
 def run_folder():
@@ -52,9 +53,9 @@ def jitter_figures(folder):
     _, slope = measure.crossing(time, out, threshold, "rise", start)
 
     devices = measure.read_noise_contributions(folder / "noise_contributions.txt")
-    gates = measure.read_gate_nets(folder / "cells.spice")
-    groups = measure.group_noise(devices, NOISE_GROUPS, OTHER_NOISE, NOISE_BLOCKS, gates)
-    write_device_noise(folder / "noise_devices.csv", devices, gates)
+    placed = place_devices(folder)
+    groups = measure.group_noise(devices, NOISE_GROUPS, OTHER_NOISE, CHANNEL, placed)
+    write_device_noise(folder / "noise_devices.csv", devices, placed)
 
     figures = {"noise_uv": noise * 1e6, "noise_devices_uv": measure.root_sum_square(devices.values()) * 1e6}
     figures.update({name: rms * 1e6 for name, rms in groups.items()})
@@ -68,13 +69,22 @@ def jitter(folder):
         print(f"{name} = {value:.4g}")
 
 
-def write_device_noise(path, devices, gates):
+def place_devices(folder):
+    """Block and gate net of every device in the channel, from the netlist
+    that the run simulated: signoff's cells first, then the deck."""
+    nets = measure.read_device_nets([folder / "cells.spice", folder / "run.sp"], CHANNEL)
+    blocks = list(dict.fromkeys(block for _, block, *_ in NOISE_GROUPS))
+    return measure.device_blocks(nets, blocks)
+
+
+def write_device_noise(path, devices, placed):
     """Every device's rms noise at out in V, largest first."""
     with open(path, "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(["device", "group", "noise_v"])
         for device, rms in measure.largest_first(devices):
-            writer.writerow([device, measure.noise_group(device, NOISE_GROUPS, OTHER_NOISE, NOISE_BLOCKS, gates), f"{rms:.6e}"])
+            group = measure.noise_group(device, NOISE_GROUPS, OTHER_NOISE, CHANNEL, placed)
+            writer.writerow([device, group, f"{rms:.6e}"])
 
 
 def hit_edges(folder):

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -347,10 +348,6 @@ def gate_nets(folder, devices=LISTED_DEVICES):
     return measure.read_gate_nets(path)
 
 
-def group(device, gates):
-    return measure.noise_group(device, post.NOISE_GROUPS, post.OTHER_NOISE, post.NOISE_BLOCKS, gates)
-
-
 def test_contributions_keep_each_device_total_under_its_path(tmp_path):
     devices = measure.read_noise_contributions(write_contributions(tmp_path, contribution_lines()))
     assert len(devices) == len(LISTED_DEVICES) + 1
@@ -359,34 +356,12 @@ def test_contributions_keep_each_device_total_under_its_path(tmp_path):
     assert devices["rvbl"] == pytest.approx(0.6e-6, rel=1e-9)
 
 
-def test_noise_groups_of_a_known_listing(tmp_path):
-    devices = measure.read_noise_contributions(write_contributions(tmp_path, contribution_lines()))
-    groups = measure.group_noise(devices, post.NOISE_GROUPS, post.OTHER_NOISE, post.NOISE_BLOCKS,
-                                 gate_nets(tmp_path))
-    assert list(groups) == list(GROUP_UV)
-    for name, rms_uv in GROUP_UV.items():
-        assert groups[name] == pytest.approx(rms_uv * 1e-6, rel=1e-9), name
-
-
-def test_every_listed_device_falls_in_its_group(tmp_path):
-    gates = gate_nets(tmp_path)
-    for path, _, name, _ in LISTED_DEVICES:
-        assert group(f"{path}.{MODEL}", gates) == name, path
-    assert group("rvbl", gates) == "noise_other_uv"
-
-
 def test_gate_nets_of_named_and_numbered_devices(tmp_path):
     gates = gate_nets(tmp_path)
     assert gates[("csa_amp", "xinput")] == "in"
     assert gates[("csa_amp", "x7")] == "in"
     assert gates[("csa_feedback", "xleak_b")] == "xg"
     assert ("csa_feedback", "xxfeedback_cf") not in gates
-
-
-def test_a_device_whose_gate_is_unknown_is_refused(tmp_path):
-    gates = gate_nets(tmp_path, [device for device in LISTED_DEVICES if device[0] != "xchannel.xamp.xload"])
-    with pytest.raises(MeasureError):
-        group(f"xchannel.xamp.xload.{MODEL}", gates)
 
 
 @pytest.mark.parametrize("text", ["", "* nothing\n", ".subckt csa_amp in out\n.ends csa_amp\n"])
@@ -449,25 +424,169 @@ def test_a_lost_device_is_refused(tmp_path):
         measure.read_noise_contributions(write_contributions(tmp_path, lines))
 
 
-def test_a_group_without_devices_is_refused(tmp_path):
-    devices = [device for device in LISTED_DEVICES if device[2] != "noise_load_uv"]
-    lines = contribution_lines(devices, total_uv=math.sqrt(13.0 ** 2 - 3.0 ** 2))
-    found = measure.read_noise_contributions(write_contributions(tmp_path, lines))
+# noise groups by the nets on each device
+
+CASES = Path(__file__).resolve().parent / "cases"
+FORMS = ["blocks", "flat"]
+
+# each case device in the channel built from its blocks and in the flat
+# channel, its rms at out in uV and its group; the case's groups are GROUP_UV
+CASE_DEVICES = [
+    ("xamp.x0", "x1", 2.4, "noise_load_uv"),
+    ("xamp.x1", "x3", 1.2, "noise_cascode_bias_uv"),
+    ("xamp.x2", "x5", 4.0, "noise_input_uv"),
+    ("xamp.x3", "x7", 1.8, "noise_load_uv"),
+    ("xamp.x4", "x9", 1.6, "noise_cascode_bias_uv"),
+    ("xamp.x5", "x11", 3.0, "noise_input_uv"),
+    ("xamp.x6", "x13", 0.0, "noise_cascode_bias_uv"),
+    ("xamp.x7", "x15", 0.0, "noise_other_uv"),
+    ("xfeedback.x0", "x2", 7.2, "noise_ml_uv"),
+    ("xfeedback.x1", "x8", 2.0, "noise_krummenacher_uv"),
+    ("xfeedback.x2", "x0", 6.0, "noise_krummenacher_uv"),
+    ("xfeedback.x3", "x12", 2.0, "noise_krummenacher_uv"),
+    ("xfeedback.x4", "x6", 2.0, "noise_krummenacher_uv"),
+    ("xfeedback.x5", "x10", 5.4, "noise_ml_uv"),
+    ("xfeedback.x6", "x14", 1.0, "noise_krummenacher_uv"),
+    ("xdiscriminator.x0", "x4", 0.8, "noise_other_uv"),
+    ("xdiscriminator.x1", "x16", 0.0, "noise_other_uv"),
+]
+
+
+def case_device(entry, form):
+    return f"xchannel.{entry[FORMS.index(form)]}"
+
+
+def case_folder(folder, form, devices=CASE_DEVICES, names=None):
+    """A jitter run folder's netlist and noise listing from a case; `names`
+    picks the form of the device names in the listing, by default `form`'s."""
+    (folder / "cells.spice").write_text((CASES / f"noise_{form}_cells.spice").read_text())
+    (folder / "run.sp").write_text((CASES / f"noise_{form}_deck.sp").read_text())
+    listed = [(case_device(entry, names or form), entry[2], None, None) for entry in devices]
+    total = math.sqrt(sum(entry[2] ** 2 for entry in devices) + 0.6 ** 2)
+    write_contributions(folder, contribution_lines(listed, total_uv=total))
+    return folder
+
+
+def case_groups(folder):
+    devices = measure.read_noise_contributions(folder / "noise_contributions.txt")
+    return measure.group_noise(devices, post.NOISE_GROUPS, post.OTHER_NOISE, post.CHANNEL, post.place_devices(folder))
+
+
+@pytest.mark.parametrize("form", FORMS)
+def test_noise_groups_of_both_naming_forms(tmp_path, form):
+    groups = case_groups(case_folder(tmp_path, form))
+    assert list(groups) == list(GROUP_UV)
+    for name, rms_uv in GROUP_UV.items():
+        assert groups[name] == pytest.approx(rms_uv * 1e-6, rel=1e-9), name
+
+
+@pytest.mark.parametrize("form", FORMS)
+def test_every_case_device_falls_in_its_group(tmp_path, form):
+    placed = post.place_devices(case_folder(tmp_path, form))
+    for entry in CASE_DEVICES:
+        device = f"{case_device(entry, form)}.{MODEL}"
+        assert measure.noise_group(device, post.NOISE_GROUPS, post.OTHER_NOISE, post.CHANNEL, placed) == entry[3], device
+    assert measure.noise_group("rvbl", post.NOISE_GROUPS, post.OTHER_NOISE, post.CHANNEL, placed) == "noise_other_uv"
+
+
+def test_device_nets_of_the_blocks_form(tmp_path):
+    case_folder(tmp_path, "blocks")
+    nets = measure.read_device_nets([tmp_path / "cells.spice", tmp_path / "run.sp"], "xchannel")
+    assert nets["xchannel.xamp.x0"] == ("sky130_fd_pr__pfet_01v8", ("xamp.drain_load", "xamp.vbp", "vdd", "vdd"))
+    assert nets["xchannel.xamp.x4"][1] == ("xamp.drain_load", "xamp.vcp", "out", "vdd")
+    assert nets["xchannel.xfeedback.x0"][1] == ("in", "x", "xfeedback.leak_1", "vss")
+    assert nets["xchannel.xfeedback.x7"] == ("sky130_fd_pr__cap_mim_m3_1", ("in", "out"))
+    assert len(nets) == len(CASE_DEVICES) + 1
+
+
+def test_device_nets_of_the_flat_form_ignore_the_later_schematic(tmp_path):
+    case_folder(tmp_path, "flat")
+    nets = measure.read_device_nets([tmp_path / "cells.spice", tmp_path / "run.sp"], "xchannel")
+    assert nets["xchannel.x1"] == ("sky130_fd_pr__pfet_01v8", ("xamp_drain_load", "xamp_vbp", "vdd", "vdd"))
+    assert nets["xchannel.x9"][1] == ("xamp_drain_load", "xamp_vcp", "out", "vdd")
+    assert not any(device.startswith(("xchannel.xamp.", "xchannel.xfeedback.")) for device in nets)
+    assert len(nets) == len(CASE_DEVICES) + 1
+
+
+def test_ml_gate_under_the_feedback_own_net_name(tmp_path):
+    case_folder(tmp_path, "flat")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(re.sub(r"(?<= )x(?= )", "xfeedback_xg", cells.read_text()))
+    placed = post.place_devices(tmp_path)
+    assert placed["xchannel.x2"] == ("xfeedback", "xg", False)
+    assert placed["xchannel.x6"] == ("xfeedback", "xg", True)
+    groups = case_groups(tmp_path)
+    for name, rms_uv in GROUP_UV.items():
+        assert groups[name] == pytest.approx(rms_uv * 1e-6, rel=1e-9), name
+
+
+def test_a_device_on_two_blocks_nets_joins_no_block():
+    devices = {
+        "xchannel.x0": ("sky130_fd_pr__nfet_01v8", ("xamp_a", "in", "vss", "vss")),
+        "xchannel.x1": ("sky130_fd_pr__nfet_01v8", ("xfeedback_b", "in", "vss", "vss")),
+        "xchannel.x2": ("sky130_fd_pr__nfet_01v8", ("xamp_a", "in", "xfeedback_b", "vss")),
+        "xchannel.x3": ("sky130_fd_pr__nfet_01v8", ("in", "in", "vss", "vss")),
+    }
+    placed = measure.device_blocks(devices, ["xamp", "xfeedback"])
+    assert placed["xchannel.x0"] == ("xamp", "in", False)
+    assert placed["xchannel.x1"] == ("xfeedback", "in", False)
+    assert placed["xchannel.x2"] == (None, None, False)
+    assert placed["xchannel.x3"] == (None, None, False)
+
+
+@pytest.mark.parametrize("form", FORMS)
+def test_a_group_without_devices_is_refused(tmp_path, form):
+    case_folder(tmp_path, form, [entry for entry in CASE_DEVICES if entry[3] != "noise_load_uv"])
+    with pytest.raises(MeasureError, match="noise_load_uv"):
+        case_groups(tmp_path)
+
+
+def test_the_block_names_on_a_flat_netlist_are_refused(tmp_path):
+    case_folder(tmp_path, "flat", names="blocks")
+    with pytest.raises(MeasureError, match="not in the netlist"):
+        case_groups(tmp_path)
+
+
+def test_a_flat_netlist_of_unknown_block_names_is_refused(tmp_path):
+    case_folder(tmp_path, "flat")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("xamp_", "amp_").replace("xfeedback_", "feedback_"))
+    with pytest.raises(MeasureError, match="no device in"):
+        case_groups(tmp_path)
+
+
+@pytest.mark.parametrize("top", ["xnothing", "vdd"])
+def test_a_deck_without_the_channel_is_refused(tmp_path, top):
+    case_folder(tmp_path, "blocks")
     with pytest.raises(MeasureError):
-        measure.group_noise(found, post.NOISE_GROUPS, post.OTHER_NOISE, post.NOISE_BLOCKS,
-                            gate_nets(tmp_path, devices))
+        measure.read_device_nets([tmp_path / "cells.spice", tmp_path / "run.sp"], top)
+
+
+def test_a_channel_without_its_subcircuit_is_refused(tmp_path):
+    case_folder(tmp_path, "blocks")
+    deck = tmp_path / "run.sp"
+    deck.write_text(re.sub(r"\.subckt channel.*?\.ends channel\n", "", deck.read_text(), flags=re.S))
+    assert ".subckt" not in deck.read_text()
+    with pytest.raises(MeasureError, match="no subcircuit channel"):
+        measure.read_device_nets([tmp_path / "cells.spice", deck], "xchannel")
+
+
+def test_missing_deck(tmp_path):
+    case_folder(tmp_path, "blocks")
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(MeasureError):
+        measure.read_device_nets([tmp_path / "cells.spice", tmp_path / "run.sp"], "xchannel")
 
 
 # the post script on a jitter run folder
 
-def jitter_folder(folder, slope=15e6, density=1e-7):
+def jitter_folder(folder, slope=15e6, density=1e-7, form="blocks"):
     frequency = np.linspace(0, 1e6, 101)
     write_wrdata(folder / "noise.txt", frequency, np.full_like(frequency, density))
     time, value = ramp(slope, start=1.99e-6, stop=2.1e-6)
     write_wrdata(folder / "edge.txt", time, value - slope * 1.99e-6)
     (folder / "levels.txt").write_text("threshold = 0.42\nthit = 1.99e-6\n")
-    (folder / "noise_contributions.txt").write_text("\n".join(contribution_lines()) + "\n")
-    (folder / "cells.spice").write_text(cells_text())
+    case_folder(folder, form)
 
 
 def run_post(folder, bench):
@@ -484,8 +603,9 @@ def test_post_jitter_on_a_known_folder(tmp_path):
     assert float(figures["jitter_ps"]) == pytest.approx(1e-4 / 15e6 * 1e12, rel=1e-3)
 
 
-def test_post_jitter_prints_the_noise_groups(tmp_path):
-    jitter_folder(tmp_path)
+@pytest.mark.parametrize("form", FORMS)
+def test_post_jitter_prints_the_noise_groups(tmp_path, form):
+    jitter_folder(tmp_path, form=form)
     result = run_post(tmp_path, "jitter")
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
@@ -498,26 +618,35 @@ def test_post_jitter_prints_the_noise_groups(tmp_path):
 @pytest.mark.parametrize("order", [1, -1])
 def test_post_jitter_lists_devices_largest_first_in_both_orders(tmp_path, order):
     jitter_folder(tmp_path)
-    write_contributions(tmp_path, contribution_lines()[::order])
+    write_contributions(tmp_path, (tmp_path / "noise_contributions.txt").read_text().splitlines()[::order])
     assert run_post(tmp_path, "jitter").returncode == 0
     lines = (tmp_path / "noise_devices.csv").read_text().splitlines()
     assert lines[0] == "device,group,noise_v"
     rows = [line.split(",") for line in lines[1:]]
-    assert len(rows) == len(LISTED_DEVICES) + 1
-    assert [row[0] for row in rows[:3]] == [f"xchannel.xfeedback.{name}.{MODEL}" for name in ("xleak_a", "xref", "xleak_b")]
+    assert len(rows) == len(CASE_DEVICES) + 1
+    assert [row[0] for row in rows[:3]] == [f"xchannel.xfeedback.{name}.{MODEL}" for name in ("x0", "x2", "x5")]
     assert [float(row[2]) for row in rows[:3]] == pytest.approx([7.2e-6, 6e-6, 5.4e-6], rel=1e-6)
-    assert rows[-1] == ["rvbl", "noise_other_uv", "6.000000e-07"]
+    assert ["rvbl", "noise_other_uv", "6.000000e-07"] in rows
     values = [float(row[2]) for row in rows]
     assert values == sorted(values, reverse=True)
 
 
-@pytest.mark.parametrize("name", ["cells.spice", "noise_contributions.txt"])
+@pytest.mark.parametrize("name", ["cells.spice", "run.sp", "noise_contributions.txt"])
 def test_post_jitter_fails_without_its_netlist_or_contributions(tmp_path, name):
     jitter_folder(tmp_path)
     (tmp_path / name).unlink()
     result = run_post(tmp_path, "jitter")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_post_jitter_fails_when_a_group_is_empty(tmp_path):
+    jitter_folder(tmp_path)
+    case_folder(tmp_path, "blocks", [entry for entry in CASE_DEVICES if entry[3] != "noise_ml_uv"])
+    result = run_post(tmp_path, "jitter")
+    assert result.returncode != 0
+    assert "noise_ml_uv" in result.stderr
+    assert "jitter_ps" not in result.stdout
 
 
 def test_post_jitter_fails_without_its_noise_file(tmp_path):
