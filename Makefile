@@ -68,15 +68,16 @@ model: venv layout
 
 # doc/datasheet.md and its plots from the finished runs in build/signoff, after
 # make test if there are none yet. The signoff sim runs add the curves that
-# signoff run leaves out (the response bench has no row, and jitter is a 2 fC
-# row). Their exit status is ignored because signoff sim holds the jitter at
-# 1 fC to the 2 fC row and fails it, so the generator fails on any figure that
-# is missing instead.
+# signoff run leaves out (the response bench has no row, and jitter is a row at
+# 2 fC and 100 fF). Their exit status is ignored because signoff sim holds the
+# jitter at 1 fC or on 150 fF to that row and can fail it, so the generator
+# fails on any figure that is missing instead.
 datasheet: venv
 	test -f build/signoff/azul/report.json || $(MAKE) test
 	signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f -j $(JOBS) --out build/datasheet/response || true
 	signoff sim signoff/azul.toml response --corner slow,fast -j $(JOBS) --out build/datasheet/response_corners || true
 	signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f -j $(JOBS) --out build/datasheet/jitter || true
+	signoff sim signoff/azul.toml jitter --corner typical,slow,fast --at csens=50f,100f,150f -j $(JOBS) --out build/datasheet/jitter_csens || true
 	$(PYTHON) tools/datasheet.py --run-name "signoff run of signoff/azul.toml and the four block configurations, \
 	at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- . ':!doc/datasheet.md' ':!doc/datasheet')" || echo ' with uncommitted changes')"
 

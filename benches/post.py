@@ -12,7 +12,8 @@ from azul import measure  # noqa: E402
 
 # noise groups at out: block instance, the nets on the devices' gates (None
 # for any gate) and whether a MOS capacitor may join; the first group that
-# holds a device wins. The channel joins xg to x, where CX sits too.
+# holds a device wins. The channel joins xg to x, so ML's gate shares its net
+# with CX, a MOS capacitor, which stays in the Krummenacher group.
 NOISE_GROUPS = [
     ("noise_ml_uv", "xfeedback", {"x", "xg"}, False),
     ("noise_krummenacher_uv", "xfeedback", None, True),

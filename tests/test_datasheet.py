@@ -157,3 +157,81 @@ def test_a_row_that_the_run_does_not_report_fails(tmp_path):
     config = {"spec": [{"name": "power", "figure": "power.power_uw", "max": 40, "corners": ["typical"]}]}
     with pytest.raises(DatasheetError, match="no item or note for the row power"):
         datasheet.table_rows(config, datasheet.read_values(path), report(), tmp_path / "report.json", path, CORNERS)
+
+
+# jitter on each sensor capacitance
+
+JITTER_SPEC = {"name": "jitter", "figure": "jitter.jitter_ps", "max": 100, "unit": "ps"}
+EXTRACTED_CELLS = "* The cells of bench jitter\n* csa_amp, extracted by Magic\n.subckt csa_amp in out\n.ends csa_amp\n"
+SCHEMATIC_CELLS = "* trim_dac\n.subckt trim_dac load_a load_b\n.ends trim_dac\n"
+
+
+def sensor_folder(folder, jitter=lambda corner, capacitance: 50 + float(capacitance[:-1]) / 4 + len(corner),
+                  cells=EXTRACTED_CELLS + SCHEMATIC_CELLS):
+    lines = []
+    for corner in CORNERS:
+        for capacitance in datasheet.SENSOR_CAPACITANCES:
+            run = folder / "spec" / "jitter" / f"{corner}_csens_{capacitance}"
+            run.mkdir(parents=True)
+            value = jitter(corner, capacitance)
+            (run / "post.log").write_text(f"noise_uv = {value * 30:.4g}\nslope_mv_ns = 30\njitter_ps = {value:.4g}\n")
+            (run / "cells.spice").write_text(cells)
+            lines.append(f"jitter,{corner} csens={capacitance},{value:.4g},ps,schematic")
+    write_values(folder / "spec" / "values.csv", lines)
+    return folder
+
+
+def test_sensor_jitter_lands_at_its_capacitance_and_corner(tmp_path):
+    found, tag = datasheet.sensor_jitter(sensor_folder(tmp_path), CORNERS, JITTER_SPEC)
+    assert list(found) == ["50f", "100f", "150f"]
+    assert found["50f"]["typical"]["jitter_ps"] == pytest.approx(69.5)
+    assert found["150f"]["slow"]["jitter_ps"] == pytest.approx(91.5)
+    assert found["100f"]["fast"]["noise_uv"] == pytest.approx(2370)
+    assert tag == "extracted core"
+
+
+def test_sensor_jitter_on_schematic_blocks_is_tagged_schematic(tmp_path):
+    cells = EXTRACTED_CELLS.replace("csa_amp, extracted by Magic", "csa_amp") + SCHEMATIC_CELLS
+    _, tag = datasheet.sensor_jitter(sensor_folder(tmp_path, cells=cells), CORNERS, JITTER_SPEC)
+    assert tag == "schematic"
+
+
+def test_sensor_jitter_on_mixed_netlists_fails(tmp_path):
+    sensor_folder(tmp_path)
+    cells = EXTRACTED_CELLS.replace("csa_amp, extracted by Magic", "csa_amp") + SCHEMATIC_CELLS
+    (tmp_path / "spec" / "jitter" / "fast_csens_150f" / "cells.spice").write_text(cells)
+    with pytest.raises(DatasheetError, match="different netlists"):
+        datasheet.sensor_jitter(tmp_path, CORNERS, JITTER_SPEC)
+
+
+@pytest.mark.parametrize("name", ["post.log", "cells.spice"])
+def test_sensor_jitter_without_a_run_file_fails_with_its_name(tmp_path, name):
+    sensor_folder(tmp_path)
+    (tmp_path / "spec" / "jitter" / "slow_csens_50f" / name).unlink()
+    with pytest.raises(DatasheetError, match=f"slow_csens_50f/{name}"):
+        datasheet.sensor_jitter(tmp_path, CORNERS, JITTER_SPEC)
+
+
+def test_sensor_jitter_without_its_value_fails(tmp_path):
+    sensor_folder(tmp_path)
+    values = tmp_path / "spec" / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines() if "fast csens=100f" not in line))
+    with pytest.raises(DatasheetError, match="0 values of the row jitter at fast csens=100f"):
+        datasheet.sensor_jitter(tmp_path, CORNERS, JITTER_SPEC)
+
+
+def test_sensor_jitter_that_disagrees_with_its_run_fails(tmp_path):
+    sensor_folder(tmp_path)
+    (tmp_path / "spec" / "jitter" / "typical_csens_100f" / "post.log").write_text(
+        "noise_uv = 2000\nslope_mv_ns = 30\njitter_ps = 66.67\n")
+    with pytest.raises(DatasheetError, match="typical csens=100f is 82"):
+        datasheet.sensor_jitter(tmp_path, CORNERS, JITTER_SPEC)
+
+
+def test_schematic_cells_are_those_not_headed_as_extracted(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_CELLS + SCHEMATIC_CELLS)
+    assert datasheet.schematic_cells_of(path) == {"trim_dac"}
+    path.write_text("* nothing\n")
+    with pytest.raises(DatasheetError, match="no subcircuit"):
+        datasheet.schematic_cells_of(path)

@@ -70,6 +70,7 @@ NOISE_GROUPS = [
 RESPONSE_CHARGES = ("1f", "2f", "10f")
 RESPONSE_FIGURES = ["peak_mv", "baseline_low_mv", "baseline_low_us"]
 JITTER_CHARGES = ("1f", "5f", "10f")
+SENSOR_CAPACITANCES = ("50f", "100f", "150f")
 MODEL_JITTER_CHARGES_FC = (1, 1.5, 2, 3, 4, 5, 6, 7, 8, 9, 10)
 MODEL_WALK_CHARGES_FC = (1, 1.5, 2, 3, 4, 5, 6, 7, 8, 10)
 
@@ -181,6 +182,17 @@ def schematic_cells(report):
     notes = report.get("checks", {}).get("spec", {}).get("notes", [])
     return {match.group(1) for note in notes
             if (match := re.match(r"(\w+): simulated from the SPICE netlist", note))}
+
+
+def schematic_cells_of(path):
+    """Cells that a run folder's cells.spice takes from their schematics:
+    every subcircuit there that signoff does not head as extracted."""
+    text = require(path, "signoff sim").read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+    if not defined:
+        raise DatasheetError(f"{path}: no subcircuit")
+    extracted = set(re.findall(r"^\*\s*(\S+), extracted by ", text, re.M))
+    return defined - extracted
 
 
 def row_tag(spec, netlist, schematic=frozenset()):
@@ -404,6 +416,36 @@ def response_trace(folder):
     except measure.MeasureError as error:
         raise DatasheetError(str(error)) from None
     return time - levels["thit"], out - levels["base"]
+
+
+def sensor_jitter(folder, corners, spec):
+    """Jitter at 2 fC on each sensor capacitance at each corner, as
+    {capacitance: {corner: figures}}, from a signoff sim run of the jitter
+    bench with --at csens=..., and the tag of the cells that it simulated."""
+    folder = Path(folder)
+    values_path = folder / "spec" / "values.csv"
+    values = read_values(values_path)
+    names = ["noise_uv", "slope_mv_ns", "jitter_ps"]
+    found = {}
+    tags = set()
+    for capacitance in SENSOR_CAPACITANCES:
+        found[capacitance] = {}
+        for corner in corners:
+            run = folder / "spec" / "jitter" / f"{corner}_csens_{capacitance}"
+            figures = read_named(run / "post.log", names, "signoff sim jitter")
+            where = f"{corner} csens={capacitance}"
+            here = [entry for entry in values if entry["row"] == spec["name"]
+                    and entry["corner"] == corner and entry["point"] == f"csens={capacitance}"]
+            if len(here) != 1:
+                raise DatasheetError(f"{values_path}: {len(here)} values of the row {spec['name']} at {where}")
+            if not math.isclose(here[0]["value"], figures["jitter_ps"], rel_tol=1e-3):
+                raise DatasheetError(f"{values_path}: the row {spec['name']} at {where} is {here[0]['value']:.4g}, "
+                                     f"its post.log gives {figures['jitter_ps']:.4g}")
+            tags.add(row_tag(spec, here[0]["netlist"], schematic_cells_of(run / "cells.spice")))
+            found[capacitance][corner] = figures
+    if len(tags) != 1:
+        raise DatasheetError(f"{folder}: the runs simulated different netlists ({', '.join(sorted(tags))})")
+    return found, tags.pop()
 
 
 def sha256(path):
@@ -712,6 +754,10 @@ def collect(args, log=print):
         figures = read_named(folder / "post.log", ["noise_uv", "slope_mv_ns", "jitter_ps"], "signoff sim jitter")
         data["jitter_points"][float(charge[:-1])] = figures["jitter_ps"]
 
+    jitter_spec = next(spec for spec in config["spec"] if spec["figure"] == "jitter.jitter_ps")
+    data["sensor_jitter"], data["sensor_tag"] = sensor_jitter(Path(args.extra) / "jitter_csens", corners,
+                                                              jitter_spec)
+
     data["changed"] = {source: files for source, files in data["changed"].items() if files}
     for source, files in data["changed"].items():
         log(f"note: the run of {source.strip('`')} read other versions of {', '.join(files)} than this tree holds")
@@ -851,6 +897,8 @@ def write_datasheet(data, curves, groups, args):
                               f"{model_data[corner]['jitter_ps']:.1f}",
                               f"{model_data[corner]['agreement_pct']:.1f}"] for corner in corners]), ""]
     charges = sorted(data["jitter_points"])
+    sensor = data["sensor_jitter"]
+    low, high = (f"{float(capacitance[:-1]):g}" for capacitance in (SENSOR_CAPACITANCES[0], SENSOR_CAPACITANCES[-1]))
     model_at = {charge: float(np.interp(charge, MODEL_JITTER_CHARGES_FC, curves["jitter"])) for charge in charges}
     text += [f"Against charge, at {typical}, the estimate falls as the slope at the threshold grows. The "
              "threshold stays at 2,000 e-. The transistor point at 2 fC is the run's own, and those at 1, 5 and "
@@ -863,6 +911,20 @@ def write_datasheet(data, curves, groups, args):
              "Made by `make datasheet`: the points by `signoff sim signoff/azul.toml jitter --corner typical "
              "--at qhit=1f,5f,10f` and the run's own 2 fC point, the curve by `tools/datasheet.py` from the "
              f"model's parameters at {typical}.", "",
+             "The channel is specified on 50 to 150 fF of sensor, while the jitter row holds at 100 fF. "
+             "`make datasheet` runs the jitter bench again on each capacitance at every corner, with the "
+             "threshold calibrated in each run as before:", "",
+             markdown_table(["Sensor (fF)"] + [f"{head} (ps)" for head in heads] + ["Source"],
+                            [[f"{float(capacitance[:-1]):g}"]
+                             + [f"{sensor[capacitance][corner]['jitter_ps']:.1f}" for corner in corners]
+                             + [data["sensor_tag"]] for capacitance in SENSOR_CAPACITANCES]), "",
+             f"From {low} to {high} fF at {typical} the noise at `out` goes from "
+             f"{sensor[SENSOR_CAPACITANCES[0]][typical]['noise_uv'] / 1e3:.2f} to "
+             f"{sensor[SENSOR_CAPACITANCES[-1]][typical]['noise_uv'] / 1e3:.2f} mV rms and the slope at the "
+             f"threshold from {sensor[SENSOR_CAPACITANCES[0]][typical]['slope_mv_ns']:.1f} to "
+             f"{sensor[SENSOR_CAPACITANCES[-1]][typical]['slope_mv_ns']:.1f} mV/ns.", "",
+             "Made by `make datasheet` with `signoff sim signoff/azul.toml jitter --corner typical,slow,fast "
+             "--at csens=50f,100f,150f`.", "",
              "The noise at `out` comes from these groups of devices (mV rms, transistor and model):", "",
              markdown_table(["Group"] + [f"{head} {side}" for head in heads for side in ("transistor", "model")],
                             [[name] + [f"{side[corner][key] / 1e3:.2f}" for corner in corners
@@ -953,13 +1015,15 @@ def write_datasheet(data, curves, groups, args):
     text += ["## How the figures were made", "",
              "`make datasheet` runs `make test` first when there is no finished run in `build/signoff`. That "
              "draws the layout (`make layout`), runs `signoff run` on each drawn block's configuration and then "
-             "`signoff run signoff/azul.toml`. It then adds three short runs that the full run does not make, "
+             "`signoff run signoff/azul.toml`. It then adds four short runs that the full run does not make, "
              "because signoff run skips the response bench, which no row uses, and runs the jitter bench at 2 fC "
-             "alone. Last it writes this page with `tools/datasheet.py`:", "",
+             "and 100 fF alone. Last it writes this page with `tools/datasheet.py`:", "",
              "```",
              "signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f --out build/datasheet/response",
              "signoff sim signoff/azul.toml response --corner slow,fast --out build/datasheet/response_corners",
              "signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f --out build/datasheet/jitter",
+             "signoff sim signoff/azul.toml jitter --corner typical,slow,fast --at csens=50f,100f,150f "
+             "--out build/datasheet/jitter_csens",
              ".venv/bin/python tools/datasheet.py --run-name \"the run, with its commit\"",
              "```", "",
              "The channel benches are the ngspice decks in `benches/` on `analog/channel.spice`, which wires the "
