@@ -912,8 +912,8 @@ def write_datasheet(data, curves, groups, args):
              "--at qhit=1f,5f,10f` and the run's own 2 fC point, the curve by `tools/datasheet.py` from the "
              f"model's parameters at {typical}.", "",
              "The channel is specified on 50 to 150 fF of sensor, while the jitter row holds at 100 fF. "
-             "`make datasheet` runs the jitter bench again on each capacitance at every corner, with the "
-             "threshold calibrated in each run as before:", "",
+             "`make datasheet` runs the jitter bench again on each capacitance at every corner. Each run sets "
+             "the threshold 2,000 e- above the baseline from its own gain:", "",
              markdown_table(["Sensor (fF)"] + [f"{head} (ps)" for head in heads] + ["Source"],
                             [[f"{float(capacitance[:-1]):g}"]
                              + [f"{sensor[capacitance][corner]['jitter_ps']:.1f}" for corner in corners]
