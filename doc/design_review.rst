@@ -92,7 +92,8 @@ and the run that covers it.
        microseconds.
      - minor
      - To be stated in the datasheet and predicted by the model.
-     - model and datasheet, not built yet
+     - ``model`` bench (``baseline_low_mv``) and the datasheet's baseline
+       after a hit
    * - M4
      - The PMOS load mirror multiplies the noise of its reference.
      - minor
@@ -104,7 +105,7 @@ and the run that covers it.
      - A trim search over 16 codes for 30 samples would be the longest run.
      - minor
      - At most three trials a sample, codes from the model.
-     - ``trim`` bench, not built yet
+     - ``trim`` bench, ``dispersion_trimmed``
    * - S1
      - A discriminator load of 100 µm² per device has a time constant near
        110 ns, so a 1 fC hit, which stays above ``vth`` for only tens of
@@ -319,8 +320,9 @@ and the run that covers it.
      - Jitter at 2 fC grows with the sensor's capacitance (114.1 ps at
        fast on 150 fF, extracted core), while the row binds at 100 fF.
      - minor
-     - Open: the datasheet is to give 50, 100 and 150 fF at every corner.
-     - not built; datasheet
+     - The datasheet gives 50, 100 and 150 fF at every corner, from its
+       own ``signoff sim`` run.
+     - datasheet (``make datasheet``)
    * - D7
      - The width of ``hit`` carries about 2 ns rms, because its trailing
        crossing has a slope near 1 mV/ns.
@@ -337,15 +339,17 @@ and the run that covers it.
      - Without the wire estimates in ``analog/channel.spice`` the model's
        reader stops, and the model would lose the top level's wiring.
      - breaks a row once the top level is drawn
-     - Open: the model is to read the top level's capacitance on ``in``
-       and ``out`` from the channel's extraction.
-     - not built; ``model_agreement``
+     - The model reads the top level's capacitance on ``in`` and ``out``
+       from the channel's extraction, less what the blocks' own
+       extractions carry there, and its bench lists ``channel``.
+     - ``model_agreement``; ``tests/test_blocks.py``
    * - P2
      - In the flat extraction of the channel the devices are numbered, so
        the jitter bench's noise groups by instance name find nothing.
      - breaks a row once the top level is drawn
-     - Open: group devices by the nets on their terminals.
-     - not built; ``jitter``
+     - Devices are grouped by the nets on their terminals, read from the
+       netlist that the run simulated.
+     - ``jitter``; ``tests/test_measure.py``
    * - P3
      - More tail current in the discriminator halves the trim step unless
        the DAC unit scales with it.
@@ -356,8 +360,9 @@ and the run that covers it.
      - ``tools/make_trim_dac.py`` writes ideal capacitors, which LVS
        refuses.
      - breaks every row once the DAC is drawn
-     - Open: the generator stops writing them when the DAC is drawn.
-     - not built; ``trim_dac`` LVS
+     - The generator writes no capacitors, and the drawn DAC's wiring
+       comes from its extraction.
+     - ``trim_dac`` LVS in ``signoff/trim_dac.toml`` and the channel's
    * - P5
      - A limit on how far ``out`` falls cannot reduce the leakage loop's
        wind-up, since ``x`` moves by Q/CX whatever the limit.

@@ -124,16 +124,22 @@ def test_a_row_named_for_fewer_corners_leaves_the_others_out(tmp_path):
 
 # tags
 
-@pytest.mark.parametrize("figure, netlist, schematic, tag", [
-    ("model.walk_ns", "schematic", {"trim_dac"}, "model"),
-    ("model.agreement_pct", "schematic", {"trim_dac"}, "model against extracted core"),
-    ("trim.threshold_e", "schematic", {"trim_dac"}, "extracted core, codes from the model"),
-    ("jitter.jitter_ps", "schematic", {"trim_dac"}, "extracted core"),
-    ("jitter.jitter_ps", "schematic", {"trim_dac", "csa_amp"}, "schematic"),
-    ("amp_unity.unity_mhz", "layout", set(), "extracted"),
+@pytest.mark.parametrize("figure, netlist, schematic, channel, tag", [
+    ("model.walk_ns", "layout", set(), True, "model"),
+    ("model.agreement_pct", "layout", set(), True, "model against extracted channel"),
+    ("trim.threshold_e", "layout", set(), True, "extracted channel, codes from the model"),
+    ("jitter.jitter_ps", "layout", set(), True, "extracted channel"),
+    ("jitter.jitter_ps", "schematic", {"trim_dac"}, True, "schematic"),
+    ("model.walk_ns", "schematic", {"csa_amp"}, True, "schematic"),
+    ("amp_unity.unity_mhz", "layout", set(), False, "extracted"),
 ])
-def test_tag_of_each_kind_of_row(figure, netlist, schematic, tag):
-    assert datasheet.row_tag({"name": "row", "figure": figure}, netlist, schematic) == tag
+def test_tag_of_each_kind_of_row(figure, netlist, schematic, channel, tag):
+    assert datasheet.row_tag({"name": "row", "figure": figure}, netlist, schematic, channel) == tag
+
+
+def test_an_unknown_netlist_fails():
+    with pytest.raises(DatasheetError, match="unknown netlist"):
+        datasheet.row_tag({"name": "row", "figure": "jitter.jitter_ps"}, "drawn", set(), True)
 
 
 def test_the_schematic_cells_come_from_the_run_notes():
@@ -167,7 +173,7 @@ SCHEMATIC_CELLS = "* trim_dac\n.subckt trim_dac load_a load_b\n.ends trim_dac\n"
 
 
 def sensor_folder(folder, jitter=lambda corner, capacitance: 50 + float(capacitance[:-1]) / 4 + len(corner),
-                  cells=EXTRACTED_CELLS + SCHEMATIC_CELLS):
+                  cells=EXTRACTED_CELLS):
     lines = []
     for corner in CORNERS:
         for capacitance in datasheet.SENSOR_CAPACITANCES:
@@ -187,7 +193,7 @@ def test_sensor_jitter_lands_at_its_capacitance_and_corner(tmp_path):
     assert found["50f"]["typical"]["jitter_ps"] == pytest.approx(69.5)
     assert found["150f"]["slow"]["jitter_ps"] == pytest.approx(91.5)
     assert found["100f"]["fast"]["noise_uv"] == pytest.approx(2370)
-    assert tag == "extracted core"
+    assert tag == "extracted channel"
 
 
 def test_sensor_jitter_on_schematic_blocks_is_tagged_schematic(tmp_path):
