@@ -73,7 +73,11 @@ def jitter(folder):
 def place_devices(folder):
     """Block and gate net of every device in the channel, from the netlist
     that the run simulated: signoff's cells first, then the deck."""
-    nets = measure.read_device_nets([folder / "cells.spice", folder / "run.sp"], CHANNEL)
+    # signoff writes its deck as run.sp, while the model bench runs its own copy of jitter.sp
+    decks = [folder / name for name in ("run.sp", "jitter.sp") if (folder / name).is_file()]
+    if len(decks) != 1:
+        raise measure.MeasureError(f"{folder}: {len(decks)} decks, expected run.sp or jitter.sp")
+    nets = measure.read_device_nets([folder / "cells.spice", decks[0]], CHANNEL)
     blocks = list(dict.fromkeys(block for _, block, *_ in NOISE_GROUPS))
     return measure.device_blocks(nets, blocks)
 

@@ -640,6 +640,21 @@ def test_post_jitter_fails_without_its_netlist_or_contributions(tmp_path, name):
     assert result.stdout == ""
 
 
+def test_post_jitter_reads_the_model_bench_deck(tmp_path):
+    jitter_folder(tmp_path)
+    (tmp_path / "run.sp").rename(tmp_path / "jitter.sp")
+    figures = post.jitter_figures(tmp_path)
+    for name, rms_uv in GROUP_UV.items():
+        assert figures[name] == pytest.approx(rms_uv, rel=1e-3), name
+
+
+def test_post_jitter_fails_on_two_decks(tmp_path):
+    jitter_folder(tmp_path)
+    (tmp_path / "jitter.sp").write_text((tmp_path / "run.sp").read_text())
+    with pytest.raises(MeasureError, match="2 decks"):
+        post.jitter_figures(tmp_path)
+
+
 def test_post_jitter_fails_when_a_group_is_empty(tmp_path):
     jitter_folder(tmp_path)
     case_folder(tmp_path, "blocks", [entry for entry in CASE_DEVICES if entry[3] != "noise_ml_uv"])
