@@ -178,3 +178,15 @@ The amplifier brought `out` to its top edge, so the first top level took `out` f
 ## DAC lines side by side over the discriminator
 
 The DAC first stood right of the discriminator, and `load_a` and `load_b` ran 58 µm each on metal4, 1 µm apart, to the discriminator's load nodes. The extraction put 33.6 fF on `load_a`, 24.1 fF on `load_b` and 8.3 fF between them, where the two blocks alone carry 25.7 fF, 16.3 fF and 3.9 fF. The DAC now stands beside the injector with its outputs just under the load nodes, the two lines are 24 µm long and cross no other signal, and the figures are 28.4, 19.1 and 5.4 fF. The channel is 24 µm taller for it.
+
+## Noise groups on the flat channel
+
+The jitter bench grouped devices by their block instance (`xchannel.xamp`) and the gate's net within it. The flat extraction of the drawn channel numbers its devices (`xchannel.x57`) and flattens the nets (`xamp_vbp`), so every device would have fallen into "other". Devices are now grouped by the nets on their terminals, read from the run's `cells.spice` and deck, and a group that comes out empty stops the bench. With `xg` joined to `x`, ML and CX share a gate net, so CX (drain on source) is kept out of the ML group. The first version read only `run.sp` and broke the `model` bench, whose transistor run has its own `jitter.sp`; the reader now takes whichever is there and refuses both. On today's netlist the groups are unchanged (`signoff sim signoff/azul.toml jitter --corner typical`, 2.023 mV in all, 1.382 mV from ML, before and after).
+
+## Sink lines over the DAC's gate line
+
+The first drawn `trim_dac` ran each bit's sink line over the array, so its metal2 stubs crossed the 20 µm gates on `ibias_trim`. sink3 carried 45 fF, mostly to the gate line, the discriminator's delay at 30 mV doubled (55 to 116 ns at typical), and the `model` bench stopped with "a hit does not fire the discriminator". The drains now leave sideways to metal3 lines beside the array, with bit 3's switches nearest, and sink3 carries 13 fF.
+
+## disc_delay without its load
+
+`disc_delay` left `load_a` and `load_b` open. With the DAC's schematic at code 8 on them the delay at 30 mV was 59.0, 69.6 and 47.2 ns at typical, slow and fast, against 60 ns. Most of that is capacitance: the unit stacks leave saturation while `load_b` rests low (0.30 V at slow) and then put up to 21 fF on it. The bench now loads the block with the DAC, and the first stage took 10 % more bias, a 2 µm floor clamp that lifts `load_b`'s rest level, and a 0.5/8.35 mirror with a shorter time constant, which gave 47.7, 55.4 and 38.0 ns on the DAC's schematic (`signoff sim signoff/discriminator.toml disc_delay --corner typical,slow,fast`). The channel then takes 38.1 µW at typical. A low-threshold `Xgain` or a short floor clamp would have cut the delay further, but moved the systematic offset to −5.5 mV at fast or fired at rest, and were not kept.
