@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] draw.tcl]
 load trim_dac -force
 
 set nfet sky130_fd_pr__nfet_01v8
+set lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 
 proc midy {name} {
@@ -69,13 +70,13 @@ proc groupx {b} { return [expr {$::left + $::group * (3 - $b)}] }
 proc sinkx {b} { return [expr {[groupx $b] + 2.29}] }
 proc trimx {b} { return [expr {[groupx $b] + 5.29}] }
 
-# sink lines
-# Each sink line reaches load_a or load_b through its switch, so it runs
-# beside the array on metal3, away from the gate line. Drawn across the
-# cells' gates, sink3 carried 45 fF and doubled the discriminator's delay at
-# 30 mV of overdrive; here it carries 13 fF.
-proc trunkx {b} { return [expr {-1.0 - 1.2 * (3 - $b)}] }
-proc tracky {b} { return [expr {$::arraytop + 0.5 + 0.6 * (3 - $b)}] }
+# sink lines and the reference cells' drain line
+# They run beside the array on metal3, away from the gate line, and reach
+# their cascodes above the array on metal2 tracks. The reference line (r) is
+# the outermost.
+proc lane {b} { return [expr {$b eq "r" ? 4 : 3 - $b}] }
+proc trunkx {b} { return [expr {-1.0 - 1.2 * [lane $b]}] }
+proc tracky {b} { return [expr {$::arraytop + 0.5 + 0.6 * [lane $b]}] }
 
 # unit array
 # Every cell is one stack of four 0.5/20 devices drawn as one nf=4 device.
@@ -118,21 +119,14 @@ foreach kind $order {
 
         # gate strip along the top pads, to the ibias_trim line
         set start [expr {[lindex $pads 0 0] - 0.06}]
-        if {$kind eq "r"} {
-            # reference, drain onto its own gate strip
-            set start [expr {$drain - 0.115}]
-            draw::rect m1 [expr {$drain - 0.115}] [expr {$sy2 - 0.1}] [expr {$drain + 0.115}] $topy
-        }
         draw::hwire m1 $start [expr {[lindex $pads end 2] + 0.06}] $topy 0.23
         draw::via via1 $gatex $topy
-        set gatetop $topy
-        if {$kind ne "r"} {
-            # bit unit, drain to its sink line
-            draw::via via1 $drain $ymid
-            draw::hwire m2 [trunkx $kind] $drain $ymid 0.3
-            via2 [trunkx $kind] $ymid
-            if {![dict exists $lowest $kind]} { dict set lowest $kind $ymid }
-        }
+
+        # drain to its sink line, or a reference cell's to the reference line
+        draw::via via1 $drain $ymid
+        draw::hwire m2 [trunkx $kind] $drain $ymid 0.3
+        via2 [trunkx $kind] $ymid
+        if {![dict exists $lowest $kind]} { dict set lowest $kind $ymid }
     }
     set y $y2
     incr index
@@ -140,8 +134,66 @@ foreach kind $order {
 set arraytop $y
 set arrayright [lindex [draw::bbox cell0] 2]
 
+# cascode row
+# The bit cascodes stand under their switch groups with the drain column
+# under the switches' middle node, so the tap between them stays short: it
+# follows load_a or load_b. Their gates and the reference cascode's share an
+# ibias_trim line on metal2 under the row.
+set gatey [expr {$arraytop + 3.5}]
+set casy [expr {$arraytop + 3.9}]
+set castop 0
+for {set b 0} {$b < 4} {incr b} {
+    set name cascode$b
+    draw::device $lvt $name [expr {[sinkx $b] - 3.86}] $casy w [expr {0.42 * 2 ** $b}] l 3 nf 1 guard 1
+    set castop [expr {max($castop, [lindex [draw::bbox $name] 3])}]
+}
+draw::device $lvt cascode_ref 40.0 $casy w 3.57 l 3 nf 2 guard 1
+set castop [expr {max($castop, [lindex [draw::bbox cascode_ref] 3])}]
+
+foreach name {cascode0 cascode1 cascode2 cascode3 cascode_ref} {
+    lassign [draw::bbox $name] x1 y1 - -
+    lijoin [expr {$x1 + 0.4}] $arraytop [expr {$x1 + 0.6}] $y1
+    lassign [pad $name bot 0] gx -
+    padout $name bot 0 $gatey
+    draw::via via1 $gx $gatey
+}
+lassign [pad cascode3 bot 0] gx -
+draw::hwire m2 $gx $gatex $gatey 0.3
+
+# sink lines onto the bit cascodes' sources
+for {set b 0} {$b < 4} {incr b} {
+    set name cascode$b
+    set x [draw::sd $name 0]
+    set y [midy $name]
+    stack $x $y
+    draw::vwire m3 $x [tracky $b] $y 0.3
+    via2 $x [tracky $b]
+    draw::hwire m2 [trunkx $b] $x [tracky $b] 0.3
+    via2 [trunkx $b] [tracky $b]
+    draw::vwire m3 [trunkx $b] [dict get $lowest $b] [tracky $b] 0.3
+    padmetal $name top
+}
+
+# reference cascode, drains on its own gate, source column to the reference line
+set name cascode_ref
+lassign [draw::sdy $name] sy1 sy2
+set topy [lindex [pad $name top 0] 1]
+foreach j {0 2} {
+    set x [draw::sd $name $j]
+    draw::rect m1 [expr {$x - 0.115}] [expr {$sy2 - 0.1}] [expr {$x + 0.115}] $topy
+}
+draw::hwire m1 [expr {[draw::sd $name 0] - 0.115}] [expr {[draw::sd $name 2] + 0.115}] $topy 0.23
+set x [draw::sd $name 1]
+set y [midy $name]
+stack $x $y
+draw::vwire m3 $x [tracky r] $y 0.3
+via2 $x [tracky r]
+draw::hwire m2 [trunkx r] $x [tracky r] 0.3
+via2 [trunkx r] [tracky r]
+draw::vwire m3 [trunkx r] [dict get $lowest r] [tracky r] 0.3
+
 # ibias_trim line down to its pin
-draw::vwire m2 $gatex -1.0 $gatetop 0.3
+draw::vwire m2 $gatex -1.0 $gatey 0.3
 draw::pin ibias_trim m2 [expr {$gatex - 0.15}] -1.0 [expr {$gatex + 0.15}] -0.5
 
 # vss on both ring lines and the bottom rail
@@ -158,7 +210,7 @@ draw::pin vss m1 40.0 -0.145 42.0 0.145
 # above. The cells keep a 1.4 um gap between rings, where every column leaves
 # on metal1 to a via, because vias on both columns of one 0.15 um device would
 # sit closer than the metal1 spacing.
-set ny [expr {$arraytop + 3.5}]
+set ny [expr {$castop + 0.9}]
 for {set b 0} {$b < 4} {incr b} {
     set x [groupx $b]
     draw::device $nfet steer_a$b $x $ny w 0.5 l 0.15 nf 1 guard 1
@@ -190,10 +242,11 @@ for {set b 0} {$b < 4} {incr b} {
     lassign [draw::bbox $n] nx1 - nx2 -
     set ymid [midy $a]
 
-    # substrate rings onto the array's top ring
+    # substrate rings onto the cascode's ring, or past it onto the array's
     foreach name [list $a $s $n] {
         lassign [draw::bbox $name] x1 y1 - -
-        lijoin [expr {$x1 + 0.4}] $arraytop [expr {$x1 + 0.6}] $y1
+        set below [expr {$name eq $a ? [lindex [draw::bbox cascode$b] 3] : $arraytop}]
+        lijoin [expr {$x1 + 0.4}] $below [expr {$x1 + 0.6}] $y1
     }
 
     # load_a from steer_a's left column
@@ -203,14 +256,12 @@ for {set b 0} {$b < 4} {incr b} {
     draw::vwire m2 $loadax $ymid $loaday 0.3
     via2 $loadax $loaday
 
-    # sink between the two switches, from its line beside the array
+    # tap between the two switches, straight down to the cascode's drain
     draw::hwire m1 [draw::sd $a 1] [draw::sd $s 0] $ymid 0.23
     stack [sinkx $b] $ymid
-    draw::vwire m3 [sinkx $b] [tracky $b] $ymid 0.3
-    via2 [sinkx $b] [tracky $b]
-    draw::hwire m2 [trunkx $b] [sinkx $b] [tracky $b] 0.3
-    via2 [trunkx $b] [tracky $b]
-    draw::vwire m3 [trunkx $b] [dict get $lowest $b] [tracky $b] 0.3
+    set c cascode$b
+    stack [draw::sd $c 1] [midy $c]
+    draw::vwire m3 [sinkx $b] [midy $c] $ymid 0.3
 
     # load_b from steer_b's right column
     set loadbx [expr {$sx2 + 0.35}]

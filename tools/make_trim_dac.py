@@ -6,6 +6,7 @@ import sys
 out = sys.argv[1] if len(sys.argv) > 1 else "analog/trim_dac.spice"
 REF_CELLS = 17
 W, L, STACK = 0.5, 20, 4
+CASCODE_W, CASCODE_L = 0.42, 3
 def mos(name, d, g, s, b, model, w, l):
     a = round(w * 0.29, 4); p = round(2 * (w + 0.29), 4)
     return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w} l={l} ad={a:g} as={a:g} pd={p:g} ps={p:g}"
@@ -17,7 +18,7 @@ o.append("* azul-tock threshold trim DAC, written by tools/make_trim_dac.py")
 o.append("")
 o.append(".subckt trim_dac trim0 trim1 trim2 trim3 load_a load_b ibias_trim vdd vss")
 o.append("")
-o.append("* reference diode")
+o.append("* reference cells")
 o.append(f"* The unit is ibias_trim over the {REF_CELLS} reference cells, {200 / REF_CELLS:.1f} nA, for a")
 o.append("* 135 e- step. A code step moves one unit from one side of the discriminator")
 o.append("* load to the other. Retune with REF_CELLS in the generator.")
@@ -27,18 +28,37 @@ o.append("* W is 0.5 rather than 0.42 because the ss models reject a 0.42/20 dev
 o.append("* The gate line carries about 9 pF, so after power-up the currents take")
 o.append("* tens of microseconds to settle while ibias_trim charges it.")
 for k in range(1, REF_CELLS + 1):
-    o += cell(f"ref{k}", "ibias_trim")
+    o += cell(f"ref{k}", "ref_drain")
+o.append("")
+o.append("* reference cascode")
+o.append("* It holds the reference cells' drains at the level that the bit cascodes give")
+o.append("* the sink lines, so the units follow the reference although their stacks sit")
+o.append("* near the edge of saturation. Two fingers of the bit cascodes' density.")
+for k in (1, 2):
+    o.append(mos(f"cascode_ref{k}", "ibias_trim", "ibias_trim", "ref_drain", "vss", "nfet_01v8_lvt",
+                 round(CASCODE_W * REF_CELLS / 2, 3), CASCODE_L))
 o.append("")
 for b in range(4):
     o.append(f"* bit {b}, {['one unit', 'two units', 'four units', 'eight units'][b]}")
     for u in range(1, 2**b + 1):
         o += cell(f"unit{b}_{u}", f"sink{b}")
     o.append("")
+o.append("* bit cascodes")
+o.append(f"* {CASCODE_W}/{CASCODE_L} lvt per unit on the gate line holds each sink line 0.19 to 0.23 V above")
+o.append("* vss over the corners, so a cascode stays saturated with load_b at 0.30 V and")
+o.append("* load_a and load_b see only its drain and the switches, not the sink line and")
+o.append("* the unit stacks. A longer one grows its own drain capacitance once load_b is")
+o.append("* low, a shorter one lifts the sink lines and reflects the stacks through its")
+o.append("* lower output resistance.")
+for b in range(4):
+    o.append(mos(f"cascode{b}", f"tap{b}", "ibias_trim", f"sink{b}", "vss", "nfet_01v8_lvt",
+                 round(CASCODE_W * 2**b, 3), CASCODE_L))
+o.append("")
 o.append("* steering switches")
 o.append("* 0.5/0.15 drops under 2 mV at 0.6 V with all eight units of bit 3")
 for b in range(4):
-    o.append(mos(f"steer_b{b}", "load_b", f"trim{b}", f"sink{b}", "vss", "nfet_01v8", 0.5, 0.15))
-    o.append(mos(f"steer_a{b}", "load_a", f"trim{b}_n", f"sink{b}", "vss", "nfet_01v8", 0.5, 0.15))
+    o.append(mos(f"steer_b{b}", "load_b", f"trim{b}", f"tap{b}", "vss", "nfet_01v8", 0.5, 0.15))
+    o.append(mos(f"steer_a{b}", "load_a", f"trim{b}_n", f"tap{b}", "vss", "nfet_01v8", 0.5, 0.15))
 o.append("")
 o.append("* bit complements, minimum size")
 for b in range(4):
