@@ -83,9 +83,11 @@ Xref17_4 ref17_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 
 * reference cascode
 * It holds the reference cells' drains at the level that the bit cascodes give
 * the sink lines, so the units follow the reference although their stacks sit
-* near the edge of saturation. Two fingers of the bit cascodes' density.
-Xcascode_ref1 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=3.57 l=3 ad=1.0353 as=1.0353 pd=7.72 ps=7.72
-Xcascode_ref2 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=3.57 l=3 ad=1.0353 as=1.0353 pd=7.72 ps=7.72
+* near the edge of saturation. Four fingers of the bit cascodes' density.
+Xcascode_ref1 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=3 ad=0.5176 as=0.5176 pd=4.15 ps=4.15
+Xcascode_ref2 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=3 ad=0.5176 as=0.5176 pd=4.15 ps=4.15
+Xcascode_ref3 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=3 ad=0.5176 as=0.5176 pd=4.15 ps=4.15
+Xcascode_ref4 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=3 ad=0.5176 as=0.5176 pd=4.15 ps=4.15
 
 * bit 0, one unit
 Xunit0_1_1 sink0 ibias_trim unit0_1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -162,10 +164,11 @@ Xunit3_8_4 unit3_8_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.
 * the unit stacks. A longer one grows its own drain capacitance once load_b is
 * low, a shorter one lifts the sink lines and reflects the stacks through its
 * lower output resistance.
-Xcascode0 tap0 ibias_trim sink0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcascode1 tap1 ibias_trim sink1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xcascode2 tap2 ibias_trim sink2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xcascode3 tap3 ibias_trim sink3 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=3 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xcascode0_1 tap0 ibias_trim sink0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcascode1_1 tap1 ibias_trim sink1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcascode2_1 tap2 ibias_trim sink2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcascode3_1 tap3 ibias_trim sink3 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcascode3_2 tap3 ibias_trim sink3 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * steering switches
 * 0.5/0.15 drops under 2 mV at 0.6 V with all eight units of bit 3

@@ -142,20 +142,26 @@ set arrayright [lindex [draw::bbox cell0] 2]
 set gatey [expr {$arraytop + 3.5}]
 set casy [expr {$arraytop + 3.9}]
 set castop 0
+# Bit 3's cascode is two fingers that share the drain, which halves its
+# junction on load_b and keeps the row low.
 for {set b 0} {$b < 4} {incr b} {
     set name cascode$b
-    draw::device $lvt $name [expr {[sinkx $b] - 3.86}] $casy w [expr {0.42 * 2 ** $b}] l 3 nf 1 guard 1
+    set fingers [expr {$b == 3 ? 2 : 1}]
+    draw::device $lvt $name [expr {[sinkx $b] - 3.86}] $casy w [expr {0.42 * 2 ** $b / $fingers}] l 3 nf $fingers guard 1
     set castop [expr {max($castop, [lindex [draw::bbox $name] 3])}]
 }
-draw::device $lvt cascode_ref 40.0 $casy w 3.57 l 3 nf 2 guard 1
+draw::device $lvt cascode_ref 40.0 $casy w 1.785 l 3 nf 4 guard 1
 set castop [expr {max($castop, [lindex [draw::bbox cascode_ref] 3])}]
 
 foreach name {cascode0 cascode1 cascode2 cascode3 cascode_ref} {
     lassign [draw::bbox $name] x1 y1 - -
     lijoin [expr {$x1 + 0.4}] $arraytop [expr {$x1 + 0.6}] $y1
-    lassign [pad $name bot 0] gx -
-    padout $name bot 0 $gatey
-    draw::via via1 $gx $gatey
+    set pads [expr {$name eq "cascode3" ? {0 1} : {0}}]
+    foreach k $pads {
+        lassign [pad $name bot $k] gx -
+        padout $name bot $k $gatey
+        draw::via via1 $gx $gatey
+    }
 }
 lassign [pad cascode3 bot 0] gx -
 draw::hwire m2 $gx $gatex $gatey 0.3
@@ -165,6 +171,14 @@ for {set b 0} {$b < 4} {incr b} {
     set name cascode$b
     set x [draw::sd $name 0]
     set y [midy $name]
+    if {$b == 3} {
+        # both source columns, joined under the drain's via
+        set y [expr {[lindex [draw::sdy $name] 0] + 0.25}]
+        set x2 [draw::sd $name 2]
+        draw::via via1 $x2 $y
+        draw::hwire m2 $x $x2 $y 0.3
+        padmetal $name top
+    }
     stack $x $y
     draw::vwire m3 $x [tracky $b] $y 0.3
     via2 $x [tracky $b]
@@ -178,13 +192,15 @@ for {set b 0} {$b < 4} {incr b} {
 set name cascode_ref
 lassign [draw::sdy $name] sy1 sy2
 set topy [lindex [pad $name top 0] 1]
-foreach j {0 2} {
+foreach j {0 2 4} {
     set x [draw::sd $name $j]
     draw::rect m1 [expr {$x - 0.115}] [expr {$sy2 - 0.1}] [expr {$x + 0.115}] $topy
 }
-draw::hwire m1 [expr {[draw::sd $name 0] - 0.115}] [expr {[draw::sd $name 2] + 0.115}] $topy 0.23
+draw::hwire m1 [expr {[draw::sd $name 0] - 0.115}] [expr {[draw::sd $name 4] + 0.115}] $topy 0.23
 set x [draw::sd $name 1]
 set y [midy $name]
+draw::via via1 [draw::sd $name 3] $y
+draw::hwire m2 $x [draw::sd $name 3] $y 0.3
 stack $x $y
 draw::vwire m3 $x [tracky r] $y 0.3
 via2 $x [tracky r]
@@ -210,7 +226,7 @@ draw::pin vss m1 40.0 -0.145 42.0 0.145
 # above. The cells keep a 1.4 um gap between rings, where every column leaves
 # on metal1 to a via, because vias on both columns of one 0.15 um device would
 # sit closer than the metal1 spacing.
-set ny [expr {$castop + 0.9}]
+set ny [expr {$castop + 1.5}]
 for {set b 0} {$b < 4} {incr b} {
     set x [groupx $b]
     draw::device $nfet steer_a$b $x $ny w 0.5 l 0.15 nf 1 guard 1
@@ -222,8 +238,8 @@ foreach name [list steer_a0 inv_n0] {
     set ntop [expr {max($ntop, [lindex [draw::bbox $name] 3])}]
 }
 set trimy [expr {$ntop + 0.55}]
-set loaday [expr {$trimy + 0.8}]
-set loadby [expr {$loaday + 2.0}]
+set loaday [expr {$castop + 0.35}]
+set loadby [expr {$trimy + 1.4}]
 set py [expr {$loadby + 0.8}]
 set belowy [expr {$ny - 0.5}]
 for {set b 0} {$b < 4} {incr b} {
@@ -242,26 +258,33 @@ for {set b 0} {$b < 4} {incr b} {
     lassign [draw::bbox $n] nx1 - nx2 -
     set ymid [midy $a]
 
-    # substrate rings onto the cascode's ring, or past it onto the array's
+    # substrate rings onto the cascode's ring where it lies below, or past it
+    # onto the array's
+    lassign [draw::bbox cascode$b] cx1 - cx2 cy2
     foreach name [list $a $s $n] {
         lassign [draw::bbox $name] x1 y1 - -
-        set below [expr {$name eq $a ? [lindex [draw::bbox cascode$b] 3] : $arraytop}]
-        lijoin [expr {$x1 + 0.4}] $below [expr {$x1 + 0.6}] $y1
+        set xs [expr {$x1 + 0.4}]
+        set below $arraytop
+        if {$xs < $cx2 + 0.3} {
+            set xs [expr {min($xs, $cx2 - 0.2)}]
+            set below $cy2
+        }
+        lijoin $xs $below [expr {$xs + 0.2}] $y1
     }
 
-    # load_a from steer_a's left column
+    # load_a from steer_a's left column down to its bus under the row
     set loadax [expr {$ax1 - 0.35}]
     draw::hwire m1 $loadax [draw::sd $a 0] $ymid 0.23
     draw::via via1 $loadax $ymid
     draw::vwire m2 $loadax $ymid $loaday 0.3
-    via2 $loadax $loaday
 
     # tap between the two switches, straight down to the cascode's drain
     draw::hwire m1 [draw::sd $a 1] [draw::sd $s 0] $ymid 0.23
     stack [sinkx $b] $ymid
     set c cascode$b
-    stack [draw::sd $c 1] [midy $c]
-    draw::vwire m3 [sinkx $b] [midy $c] $ymid 0.3
+    set cy [expr {max([midy $c], [lindex [draw::sdy $c] 1] - 0.25)}]
+    stack [draw::sd $c 1] $cy
+    draw::vwire m3 [sinkx $b] $cy $ymid 0.3
 
     # load_b from steer_b's right column
     set loadbx [expr {$sx2 + 0.35}]
@@ -307,9 +330,13 @@ for {set b 0} {$b < 4} {incr b} {
 }
 
 # load buses and their pins
+# load_a runs under the switch row and load_b over it, so that neither bus
+# crosses the other's drops: the two nets swing in opposite directions, and
+# a femtofarad between them cost the discriminator about 2 ns at slow.
 set loadapin [expr {[groupx 3] - 0.35}]
 set loadbpin [expr {$loadapin + 2.0}]
-draw::hwire m3 $loadapin [expr {[groupx 0] - 0.35}] $loaday 0.3
+draw::hwire m2 $loadapin [expr {[groupx 0] - 0.35}] $loaday 0.3
+via2 $loadapin $loaday
 draw::hwire m3 [expr {$loadbpin - 0.15}] [expr {[lindex [draw::bbox steer_b0] 2] + 0.35}] $loadby 0.3
 draw::vwire m3 $loadapin $loaday $top 0.3
 draw::vwire m3 $loadbpin $loadby $top 0.3

@@ -33,10 +33,10 @@ o.append("")
 o.append("* reference cascode")
 o.append("* It holds the reference cells' drains at the level that the bit cascodes give")
 o.append("* the sink lines, so the units follow the reference although their stacks sit")
-o.append("* near the edge of saturation. Two fingers of the bit cascodes' density.")
-for k in (1, 2):
+o.append("* near the edge of saturation. Four fingers of the bit cascodes' density.")
+for k in range(1, 5):
     o.append(mos(f"cascode_ref{k}", "ibias_trim", "ibias_trim", "ref_drain", "vss", "nfet_01v8_lvt",
-                 round(CASCODE_W * REF_CELLS / 2, 3), CASCODE_L))
+                 round(CASCODE_W * REF_CELLS / 4, 3), CASCODE_L))
 o.append("")
 for b in range(4):
     o.append(f"* bit {b}, {['one unit', 'two units', 'four units', 'eight units'][b]}")
@@ -51,8 +51,10 @@ o.append("* the unit stacks. A longer one grows its own drain capacitance once l
 o.append("* low, a shorter one lifts the sink lines and reflects the stacks through its")
 o.append("* lower output resistance.")
 for b in range(4):
-    o.append(mos(f"cascode{b}", f"tap{b}", "ibias_trim", f"sink{b}", "vss", "nfet_01v8_lvt",
-                 round(CASCODE_W * 2**b, 3), CASCODE_L))
+    fingers = 2 if b == 3 else 1
+    for k in range(1, fingers + 1):
+        o.append(mos(f"cascode{b}_{k}", f"tap{b}", "ibias_trim", f"sink{b}", "vss", "nfet_01v8_lvt",
+                     round(CASCODE_W * 2**b / fingers, 3), CASCODE_L))
 o.append("")
 o.append("* steering switches")
 o.append("* 0.5/0.15 drops under 2 mV at 0.6 V with all eight units of bit 3")
