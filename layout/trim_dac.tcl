@@ -226,7 +226,7 @@ draw::pin vss m1 40.0 -0.145 42.0 0.145
 # above. The cells keep a 1.4 um gap between rings, where every column leaves
 # on metal1 to a via, because vias on both columns of one 0.15 um device would
 # sit closer than the metal1 spacing.
-set ny [expr {$castop + 1.5}]
+set ny [expr {$castop + 2.0}]
 for {set b 0} {$b < 4} {incr b} {
     set x [groupx $b]
     draw::device $nfet steer_a$b $x $ny w 0.5 l 0.15 nf 1 guard 1
@@ -237,9 +237,9 @@ set ntop 0
 foreach name [list steer_a0 inv_n0] {
     set ntop [expr {max($ntop, [lindex [draw::bbox $name] 3])}]
 }
-set trimy [expr {$ntop + 0.55}]
 set loaday [expr {$castop + 0.35}]
-set loadby [expr {$trimy + 1.4}]
+set trimy [expr {$castop + 0.95}]
+set loadby [expr {$ntop + 0.6}]
 set py [expr {$loadby + 0.8}]
 set belowy [expr {$ny - 0.5}]
 for {set b 0} {$b < 4} {incr b} {
@@ -298,15 +298,18 @@ for {set b 0} {$b < 4} {incr b} {
     toring $p 0 $nx1
     draw::via mcon [lindex [draw::center $p] 0] $ptop
 
-    # trim from its pin to steer_b's gate and the inverter's gates
-    lassign [pad $s top 0] sgx -
+    # trim from its pin to steer_b's gate and the inverter's gates, under the
+    # row, so that it neither crosses nor runs beside load_b
+    lassign [pad $s bot 0] sgx -
+    lassign [pad $n bot 0] ngx -
     lassign [pad $n top 0] igx igy
     lassign [pad $p bot 0] - pgy
-    padout $s top 0 $trimy
+    padout $s bot 0 $trimy
+    padout $n bot 0 $trimy
     draw::vwire m1 $igx $igy $pgy 0.29
     stack $sgx $trimy
-    stack $igx $trimy
-    draw::hwire m3 $sgx $igx $trimy 0.3
+    stack $ngx $trimy
+    draw::hwire m3 $sgx $ngx $trimy 0.3
     draw::vwire m3 [trimx $b] -0.7 $trimy 0.3
     via2 [trimx $b] -0.7
     draw::pin trim$b m2 [expr {[trimx $b] - 0.15}] -1.0 [expr {[trimx $b] + 0.15}] -0.5
@@ -324,8 +327,7 @@ for {set b 0} {$b < 4} {incr b} {
     draw::hwire m2 $agx $barx $belowy 0.3
 
     padmetal $a top
-    padmetal $s bot
-    padmetal $n bot
+    padmetal $s top
     padmetal $p top
 }
 
