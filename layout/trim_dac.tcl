@@ -215,7 +215,7 @@ draw::pin ibias_trim m2 [expr {$gatex - 0.15}] -1.0 [expr {$gatex + 0.15}] -0.5
 # vss on both ring lines and the bottom rail
 draw::vwire m1 0 0 $arraytop 0.26
 draw::vwire m1 $arrayright 0 $arraytop 0.26
-draw::hwire m1 [trunkx 0] $arrayright 0 0.29
+draw::hwire m1 [trunkx r] $arrayright 0 0.29
 for {set x 1.0} {$x < $arrayright - 0.5} {set x [expr {$x + 2.0}]} {
     draw::via mcon $x 0
 }
@@ -346,7 +346,7 @@ draw::pin load_a m3 [expr {$loadapin - 0.15}] [expr {$top - 0.5}] [expr {$loadap
 draw::pin load_b m3 [expr {$loadbpin - 0.15}] [expr {$top - 0.5}] [expr {$loadbpin + 0.15}] $top
 
 # vdd rail on the pfets' top rings
-draw::hwire m1 [trunkx 0] $arrayright $ptop 0.29
+draw::hwire m1 [trunkx r] $arrayright $ptop 0.29
 draw::pin vdd m1 40.0 [expr {$ptop - 0.145}] 42.0 [expr {$ptop + 0.145}]
 
 puts "trim_dac outline: [format %.2f $arrayright] x [format %.2f [expr {$top + 1.0}]] um"
