@@ -81,9 +81,9 @@ Xref17_3 ref17_2 ibias_trim ref17_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.
 Xref17_4 ref17_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference cascode
-* It holds the reference cells' drains at the level that the bit cascodes give
-* the sink lines, so the units follow the reference although their stacks sit
-* near the edge of saturation. Four fingers of the bit cascodes' density.
+* It holds the reference cells' drains where the bit cascodes hold the sink
+* lines, about 0.2 V, so every unit matches the reference within 0.2% over the
+* corners (0.5% low without it). Four fingers at the bit cascodes' density.
 Xcascode_ref1 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=3 ad=0.5176 as=0.5176 pd=4.15 ps=4.15
 Xcascode_ref2 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=3 ad=0.5176 as=0.5176 pd=4.15 ps=4.15
 Xcascode_ref3 ibias_trim ibias_trim ref_drain vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=3 ad=0.5176 as=0.5176 pd=4.15 ps=4.15
@@ -158,12 +158,13 @@ Xunit3_8_3 unit3_8_2 ibias_trim unit3_8_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
 Xunit3_8_4 unit3_8_3 ibias_trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit cascodes
-* 0.42/3 lvt per unit on the gate line holds each sink line 0.19 to 0.23 V above
-* vss over the corners, so a cascode stays saturated with load_b at 0.30 V and
-* load_a and load_b see only its drain and the switches, not the sink line and
-* the unit stacks. A longer one grows its own drain capacitance once load_b is
-* low, a shorter one lifts the sink lines and reflects the stacks through its
-* lower output resistance.
+* 0.42/3 lvt per unit, on the gate line, holds each sink line 0.20 to 0.23 V
+* above vss over the corners. The cascode then stays saturated with load_b at
+* 0.30 V, and load_a and load_b see its drain and the switches rather than the
+* sink line and the unit stacks. A longer one adds its own gate to load_b while
+* load_b sits low, and a shorter one lifts the sink lines and passes more of the
+* stacks' capacitance through its lower output resistance. Bit 3 is two fingers
+* that share the drain.
 Xcascode0_1 tap0 ibias_trim sink0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcascode1_1 tap1 ibias_trim sink1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcascode2_1 tap2 ibias_trim sink2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

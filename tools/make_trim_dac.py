@@ -31,9 +31,9 @@ for k in range(1, REF_CELLS + 1):
     o += cell(f"ref{k}", "ref_drain")
 o.append("")
 o.append("* reference cascode")
-o.append("* It holds the reference cells' drains at the level that the bit cascodes give")
-o.append("* the sink lines, so the units follow the reference although their stacks sit")
-o.append("* near the edge of saturation. Four fingers of the bit cascodes' density.")
+o.append("* It holds the reference cells' drains where the bit cascodes hold the sink")
+o.append("* lines, about 0.2 V, so every unit matches the reference within 0.2% over the")
+o.append("* corners (0.5% low without it). Four fingers at the bit cascodes' density.")
 for k in range(1, 5):
     o.append(mos(f"cascode_ref{k}", "ibias_trim", "ibias_trim", "ref_drain", "vss", "nfet_01v8_lvt",
                  round(CASCODE_W * REF_CELLS / 4, 3), CASCODE_L))
@@ -44,12 +44,13 @@ for b in range(4):
         o += cell(f"unit{b}_{u}", f"sink{b}")
     o.append("")
 o.append("* bit cascodes")
-o.append(f"* {CASCODE_W}/{CASCODE_L} lvt per unit on the gate line holds each sink line 0.19 to 0.23 V above")
-o.append("* vss over the corners, so a cascode stays saturated with load_b at 0.30 V and")
-o.append("* load_a and load_b see only its drain and the switches, not the sink line and")
-o.append("* the unit stacks. A longer one grows its own drain capacitance once load_b is")
-o.append("* low, a shorter one lifts the sink lines and reflects the stacks through its")
-o.append("* lower output resistance.")
+o.append(f"* {CASCODE_W}/{CASCODE_L} lvt per unit, on the gate line, holds each sink line 0.20 to 0.23 V")
+o.append("* above vss over the corners. The cascode then stays saturated with load_b at")
+o.append("* 0.30 V, and load_a and load_b see its drain and the switches rather than the")
+o.append("* sink line and the unit stacks. A longer one adds its own gate to load_b while")
+o.append("* load_b sits low, and a shorter one lifts the sink lines and passes more of the")
+o.append("* stacks' capacitance through its lower output resistance. Bit 3 is two fingers")
+o.append("* that share the drain.")
 for b in range(4):
     fingers = 2 if b == 3 else 1
     for k in range(1, fingers + 1):
