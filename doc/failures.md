@@ -190,3 +190,11 @@ The first drawn `trim_dac` ran each bit's sink line over the array, so its metal
 ## disc_delay without its load
 
 `disc_delay` left `load_a` and `load_b` open. With the DAC's schematic at code 8 on them the delay at 30 mV was 59.0, 69.6 and 47.2 ns at typical, slow and fast, against 60 ns. Most of that is capacitance: the unit stacks leave saturation while `load_b` rests low (0.30 V at slow) and then put up to 21 fF on it. The bench now loads the block with the DAC, and the first stage took 10 % more bias, a 2 µm floor clamp that lifts `load_b`'s rest level, and a 0.5/8.35 mirror with a shorter time constant, which gave 47.7, 55.4 and 38.0 ns on the DAC's schematic (`signoff sim signoff/discriminator.toml disc_delay --corner typical,slow,fast`). The channel then takes 38.1 µW at typical. A low-threshold `Xgain` or a short floor clamp would have cut the delay further, but moved the systematic offset to −5.5 mV at fast or fired at rest, and were not kept.
+
+## The drawn DAC on the discriminator's load
+
+With the drawn `trim_dac` as its load, `disc_delay` read 66.9, 76.3 and 51.9 ns (`signoff sim signoff/discriminator.toml disc_delay --corner typical,slow,fast`), against 47.7, 55.4 and 38.0 ns on the DAC's schematic. Each bit's sink line, the common drain of its units spread over the common-centroid array, carried 12 to 14 fF, and at code 8 the unit stacks of bit 3 sat out of saturation on `load_b`. Every bit now has a cascode between its sink line and its two switches (nfet_01v8_lvt, 0.42/3 per unit, gate on the `ibias_trim` line), which holds the sink lines 0.20 to 0.23 V above vss at every corner, and the reference has one too, so that the units still match it within 0.15 %. That alone gave 62.2 ns at slow. The DAC's own wiring on `load_b` then cost about 1.3 ns per fF at slow, and the coupling from `load_a` to `load_b` about 1.8 ns per fF, because the two nets move in opposite directions. The `load_a` bus now runs under the switch row, the trim lines reach their gates from below, and the `load_b` bus sits just above the switches. The same run now gives 50.3, 59.1 and 40.0 ns. The trim step rose from about 123 to 126 e- at typical with it.
+
+## DAC rails short of the channel's vdd strap
+
+The first cascoded DAC was 1.2 µm wider to the left, and `signoff extract signoff/channel.toml channel` then found an injector well cut off from vdd, because the top level lands the injector's vdd strap on the DAC's top rail 0.5 µm inside the DAC's left edge. The DAC's rails now run to its leftmost line.
