@@ -315,6 +315,7 @@ draw::hwire m1 45.7 $x_spine 34.0 0.5
 lassign [chan::at trim_dac vdd] - y_dac_vdd
 set x_vdd_right [expr {$disc_right + 2.0}]
 draw::vwire m1 $x_vdd_right $y_dac_vdd $vdd_hi 0.8
+# The injector's vdd lands on the DAC's top rail at its left end.
 set y_inj_vdd [expr {$dac_top - 1.0}]
 set x_dac_vdd [expr {$dac_left + 0.5}]
 lassign [chan::at injector vdd] xi -
