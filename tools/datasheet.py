@@ -816,7 +816,7 @@ def write_datasheet(data, curves, groups, args):
     report = data["report"]
     model_data = data["model"]
     large = data["large"]
-    wires = " and ".join(f"{capacitance * 1e15:g} fF on `{net}`" for net, capacitance in data["wires"].items())
+    wires = " and ".join(f"{capacitance * 1e15:.1f} fF on `{net}`" for net, capacitance in data["wires"].items())
     text = [f"<!-- {GENERATED} -->", "", "# azul-tock datasheet", "", INTRODUCTION, "", "```",
             data["diagram"], "```", ""]
 
