@@ -82,7 +82,7 @@ datasheet: venv
 	signoff sim signoff/azul.toml response --corner slow,fast -j $(JOBS) --out build/datasheet/response_corners || true
 	signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f -j $(JOBS) --out build/datasheet/jitter || true
 	signoff sim signoff/azul.toml jitter --corner typical,slow,fast --at csens=50f,100f,150f -j $(JOBS) --out build/datasheet/jitter_csens || true
-	$(PYTHON) tools/datasheet.py --run-name "signoff run of signoff/azul.toml and the four block configurations, \
+	$(PYTHON) tools/datasheet.py --run-name "signoff run of signoff/azul.toml and each drawn cell's configuration, \
 	at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- . ':!doc/datasheet.md' ':!doc/datasheet')" || echo ' with uncommitted changes')"
 
 clean:

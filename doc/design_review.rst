@@ -10,7 +10,8 @@ followed (C1 to C4) were made from measured noise, capacitances and operating
 points. The drawn core was reviewed from its extracted netlists (L1 to L6),
 with the wiring on each net summed from the extracted capacitors. A review
 of that drawn core (D1 to D8) and of the plan for the top level (P1 to P5)
-followed, and most of its findings are still open, as the table says. Each
+followed. D1, D3, D5, D6, P1, P2 and P4 are done with the drawn channel,
+and the rest is later work, as the table says. Each
 finding is a case that broke or threatened a row, with the change it led to
 and the run that covers it.
 
@@ -133,8 +134,12 @@ and the run that covers it.
      - puts three rows at risk
      - A configuration of kind ``analog`` for the drawn core, holding those
        three rows at every corner on the extracted netlist, comes with the
-       layout.
-     - pending, not built yet
+       layout. With the top level drawn, every channel row simulates the
+       flat extraction of the whole channel, which signoff no longer calls
+       the schematic, and ``signoff/channel.toml`` checks its DRC, LVS and
+       extraction.
+     - ``jitter``, ``charge_gain`` and ``phase_margin`` on the extracted
+       channel; ``signoff/channel.toml``
    * - J1
      - The Krummenacher network put 1.9 mV of noise on ``out`` at fast, not
        the 0.8 mV budgeted as 2kT/Cf. ML and the pair's device on ``vbl``
@@ -288,9 +293,11 @@ and the run that covers it.
        open. With the trim DAC at code 8 on them the delay at 30 mV of
        overdrive is 59.2, 69.7 and 47.3 ns at typical, slow and fast.
      - breaks a project row
-     - Open. The bench must load the block with the DAC and the first
-       stage must win the delay back.
-     - not built; ``disc_delay`` with the DAC
+     - The bench loads the block with the drawn DAC at code 8. The first
+       stage has 10 % more bias, a wider floor clamp and a 0.5/8.35
+       mirror, and each DAC bit a cascode that keeps its sink line off
+       the load nodes: 50.3, 59.1 and 40.0 ns.
+     - ``disc_delay`` in ``signoff/discriminator.toml``, every corner
    * - D2
      - The 39 CSA load copies sit in triode at every corner, so ``vcp``
        and the PMOS cascode set the branch current.
@@ -302,8 +309,9 @@ and the run that covers it.
      - ``signoff/pending`` and ``doc/corners.md`` describe the netlist of
        the first corner runs.
      - false record
-     - Open: ``make corners`` to be rerun on the drawn channel.
-     - not built; ``make corners``
+     - ``make corners`` was rerun on the drawn channel, and
+       ``doc/corners.md``, ``signoff/pending`` and this table follow it.
+     - ``doc/corners.md`` (``make corners``)
    * - D4
      - A hole-polarity charge of −10 fC fires ``hit`` at every corner and
        −2 fC at fast, from the overshoot of the return.

@@ -2,7 +2,7 @@
 
 # azul-tock datasheet
 
-azul-tock is the timing front-end channel of a 3D-sensor tracking pixel, on SKY130 at 1.8 V. A single-stage telescopic charge-sensitive amplifier (CSA) integrates the electron charge of a sensor hit on a 10 fF MIM capacitor, and a two-stage discriminator turns its output into a rising edge on `hit`, which is the time stamp. The CSA's feedback is a Krummenacher network. It returns the output at a constant current after a hit and sinks up to 15 nA of sensor leakage through an integrating loop, so the baseline stays at `vbl`. A 4-bit current DAC trims each channel's threshold, and a test-charge injector on a second 10 fF MIM capacitor lets the channel be calibrated without a sensor. The channel is hand-written SPICE on nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1, and its four core blocks on `in` and `out` are drawn in Magic.
+azul-tock is the timing front-end channel of a 3D-sensor tracking pixel, on SKY130 at 1.8 V. A single-stage telescopic charge-sensitive amplifier (CSA) integrates the electron charge of a sensor hit on a 10 fF MIM capacitor, and a two-stage discriminator turns its output into a rising edge on `hit`, which is the time stamp. The CSA's feedback is a Krummenacher network. It returns the output at a constant current after a hit and sinks up to 15 nA of sensor leakage through an integrating loop, so the baseline stays at `vbl`. A 4-bit current DAC trims each channel's threshold, and a test-charge injector on a second 10 fF MIM capacitor lets the channel be calibrated without a sensor. The channel is hand-written SPICE on nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1, and the whole channel, its five blocks and the top level that wires them, is drawn in Magic.
 
 ```
              vinj  inj                                trim0..3  ibias_trim
@@ -65,15 +65,13 @@ The rows are simulated at three corners of process, supply and temperature, and 
 
 ## Results
 
-The tables on this page come from this run: signoff run of signoff/azul.toml and the four block configurations, at commit f71471c. The channel's run ended SIGNOFF PASS (signoff 1.6c). The plots and the baseline figures add short `signoff sim` runs that `make datasheet` makes, each named under its plot. Each figure is tagged with what made it:
+The tables on this page come from this run: signoff run of signoff/azul.toml and each drawn cell's configuration, at commit 5da3f50. The channel's run ended SIGNOFF PASS (signoff 1.6c). The plots and the baseline figures add short `signoff sim` runs that `make datasheet` makes, each named under its plot. Each figure is tagged with what made it:
 
-- extracted core: the whole channel, with `csa_amp`, `csa_feedback`, `discriminator` and `injector` from their extracted layouts, `trim_dac` from its schematic, and the wire estimates between blocks in `analog/channel.spice` (5 fF on `in` and 5 fF on `out`).
-- extracted: one drawn block alone, from its extracted layout.
+- extracted channel: the whole channel from the flat extraction of its drawn top level over the five drawn blocks. The top level's wiring adds 7.4 fF on `in` and 4.4 fF on `out`, beyond what the blocks' own extractions carry.
+- extracted: one drawn cell alone (a block, or the channel in its own configuration), from its extracted layout.
 - model: the Python noise-and-error model (`azul/model.py`), whose parameters come from simulations of the blocks alone at the same corner, drawn blocks from their extracted layouts.
 
-Two rows combine them. The model's agreement compares the model with the extracted core, and the dispersion after trim is simulated on the extracted core with the codes that the model chose.
-
-Note that signoff's own tables (`spec/table.md` and `spec/values.csv`) call every channel row "schematic". They do so only because `trim_dac` is not drawn yet and is simulated from its schematic. The other four blocks are simulated from their extracted layouts.
+Two rows combine them. The model's agreement compares the model with the extracted channel, and the dispersion after trim is simulated on the extracted channel with the codes that the model chose.
 
 ### Channel
 
@@ -81,81 +79,97 @@ The rows of the specification and the channel's own rows, at every corner at whi
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| jitter at 2 fC (estimate) | ≤ 100 ps | 69.9 | 59.8 | 85.5 | extracted core | met |
-| charge gain at 2 fC | ≥ 50 mV/fC | 92.4 | 79.7 | 105.1 | extracted core | met |
-| CSA phase margin, 50 fF of sensor | ≥ 60° | 80.3 | 81.8 | 78.8 | extracted core | met |
-| CSA phase margin, 150 fF of sensor | ≥ 60° | 78.0 | 79.9 | 76.3 | extracted core | met |
-| baseline shift, 0 to 15 nA | ≤ 5 mV | 0.295 | 0.232 | 0.366 | extracted core | met |
-| return after 2 fC with 15 nA | ≤ 400 ns | 139.2 | 153.3 | 127.8 | extracted core | met |
-| dispersion before trim, σ of 30 samples | ≤ 300 e- | 250.1 | – | – | extracted core | met |
-| power | ≤ 40 µW | 37.6 | – | – | extracted core | met |
-| trim step | 120 to 150 e- | 138.5 to 141.1 | – | – | extracted core | met |
-| trim span, each direction | ≥ 900 e- | 1047, 1048 | – | – | extracted core | met |
-| linearity to 10 fC | ≤ 2 % | – | 0.352 | – | extracted core | met |
-| channel with hit and test charge | 2 edges | 2 | – | – | extracted core | met |
-| channel with one 2 fC hit | 1 edge | 1 | 1 | 1 | extracted core | met |
-| leakage loop phase margin, no leakage | ≥ 60° | 86.8 | 87.1 | 86.8 | extracted core | met |
-| leakage loop phase margin, 15 nA of leakage | ≥ 60° | 86.7 | 86.8 | 86.8 | extracted core | met |
-| start-up with 15 nA | ≤ 100 µs | 64.2 | 67.1 | 60.2 | extracted core | met |
-| model agreement, jitter at 2 fC | ≤ 20 % | 6.18 | 8.32 | 7.46 | model against extracted core | met |
-| time walk 1 to 10 fC (stretch) | ≤ 2 ns | 35.2 | 47.2 | 25.1 | model | not met |
-| dispersion after trim, σ of 30 samples (stretch) | ≤ 80 e- | 40.3 | – | – | extracted core, codes from the model | met |
-| channel with one hit, 1 fC (own row) | 1 edge | 1 | 1 | 1 | extracted core | met |
-| channel with one hit, 2 fC (own row) | 1 edge | 1 | 1 | 1 | extracted core | met |
-| channel with one hit, 10 fC (own row) | 1 edge | 1 | 1 | 1 | extracted core | met |
-| no edge after the injector's falling edge at 10 fC (own row) | 0 edges | 0 | 0 | 0 | extracted core | met |
+| jitter at 2 fC (estimate) | ≤ 100 ps | 69.5 | 60.0 | 85.1 | extracted channel | met |
+| charge gain at 2 fC | ≥ 50 mV/fC | 90.2 | 78.0 | 102.0 | extracted channel | met |
+| CSA phase margin, 50 fF of sensor | ≥ 60° | 80.2 | 81.7 | 79.0 | extracted channel | met |
+| CSA phase margin, 150 fF of sensor | ≥ 60° | 77.9 | 79.5 | 76.7 | extracted channel | met |
+| baseline shift, 0 to 15 nA | ≤ 5 mV | 0.295 | 0.232 | 0.366 | extracted channel | met |
+| return after 2 fC with 15 nA | ≤ 400 ns | 141.7 | 155.2 | 130.3 | extracted channel | met |
+| dispersion before trim, σ of 30 samples | ≤ 300 e- | 241.7 | – | – | extracted channel | met |
+| power | ≤ 40 µW | 38.1 | – | – | extracted channel | met |
+| trim step | 120 to 150 e- | 126.4 to 128.4 | – | – | extracted channel | met |
+| trim span, each direction | ≥ 900 e- | 952.4, 953.6 | – | – | extracted channel | met |
+| linearity to 10 fC | ≤ 2 % | – | 0.354 | – | extracted channel | met |
+| channel with hit and test charge | 2 edges | 2 | – | – | extracted channel | met |
+| channel with one 2 fC hit | 1 edge | 1 | 1 | 1 | extracted channel | met |
+| leakage loop phase margin, no leakage | ≥ 60° | 86.8 | 87.1 | 86.8 | extracted channel | met |
+| leakage loop phase margin, 15 nA of leakage | ≥ 60° | 86.7 | 86.8 | 86.8 | extracted channel | met |
+| start-up with 15 nA | ≤ 100 µs | 64.7 | 67.6 | 60.6 | extracted channel | met |
+| model agreement, jitter at 2 fC | ≤ 20 % | 8.81 | 9.95 | 10.1 | model against extracted channel | met |
+| time walk 1 to 10 fC (stretch) | ≤ 2 ns | 28.5 | 36.7 | 21.1 | model | not met |
+| dispersion after trim, σ of 30 samples (stretch) | ≤ 80 e- | 37.8 | – | – | extracted channel, codes from the model | met |
+| channel with one hit, 1 fC (own row) | 1 edge | 1 | 1 | 1 | extracted channel | met |
+| channel with one hit, 2 fC (own row) | 1 edge | 1 | 1 | 1 | extracted channel | met |
+| channel with one hit, 10 fC (own row) | 1 edge | 1 | 1 | 1 | extracted channel | met |
+| no edge after the injector's falling edge at 10 fC (own row) | 0 edges | 0 | 0 | 0 | extracted channel | met |
 
-### Drawn blocks
+### Drawn cells
 
-Each drawn block has its own configuration in `signoff/`, run on the block alone at the same three corners. It checks DRC (Magic and the kit's KLayout deck) and LVS against the block's schematic, and simulates one own row on the extracted netlist. The wiring is the capacitance that extraction adds.
+Each drawn block, and the channel's top level, has its own configuration in `signoff/`, run on that cell alone at the same three corners. It checks DRC (Magic and the kit's KLayout deck) and LVS against the cell's schematic, and simulates one own row on the extracted netlist. The wiring is the capacitance that extraction adds, for the channel over all its blocks.
 
-| Block | Area (µm²) | Wiring (fF) | DRC | LVS | Verdict |
+| Cell | Area (µm²) | Wiring (fF) | DRC | LVS | Verdict |
 |---|---|---|---|---|---|
-| `csa_amp` | 1829 | 270 | clean | 58 devices and 5 ports match | PASS |
+| `csa_amp` | 1829 | 271 | clean | 58 devices and 5 ports match | PASS |
 | `csa_feedback` | 2400 | 324 | clean | 29 devices and 8 ports match | PASS |
-| `discriminator` | 1054 | 130 | clean | 19 devices and 8 ports match | PASS |
+| `discriminator` | 1049 | 129 | clean | 19 devices and 8 ports match; 153 devices and 9 ports match | PASS |
 | `injector` | 1211 | 171 | clean | 47 devices and 6 ports match | PASS |
+| `trim_dac` | 7675 | 1018 | clean | 153 devices and 9 ports match | PASS |
+| `channel` | 22772 | 2020 | clean | 306 devices and 16 ports match | PASS |
 
-| Block | Own row | Limit | Typical | Slow | Fast | Source | Status |
+| Cell | Own row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|---|
-| `csa_amp` | open-loop unity-gain frequency, 80 fF on out | ≥ 400 MHz | 509.8 | 539.4 | 463.5 | extracted | met |
+| `csa_amp` | open-loop unity-gain frequency, 80 fF on out | ≥ 400 MHz | 504.0 | 533.4 | 458.2 | extracted | met |
 | `csa_feedback` | return current after a large hit | 20 to 40 nA | 27.7 | 26.9 | 28.4 | extracted | met |
-| `discriminator` | delay at 30 mV of overdrive | ≤ 60 ns | 41.9 | 49.3 | 34.4 | extracted | met |
+| `discriminator` | delay at 30 mV of overdrive | ≤ 60 ns | 50.3 | 59.1 | 40.0 | extracted | met |
 | `injector` | test charge at vinj = 0.2 V | 1.55 to 2.7 fC | 2.13 | 2.56 | 1.77 | extracted | met |
+| `trim_dac` | trim dac inl | ≤ 0.5 LSB | 0.00102 | 0.00184 | 0.00021 | extracted | met |
+| `channel` | hit and test charge | 2 edges | 2 | 2 | 2 | extracted | met |
 
 ## Jitter
 
-Jitter is an estimate. ngspice's devices are silent in a transient, so we take the rms noise at `out` from `.noise`, integrated from 1 kHz to 10 GHz at the baseline, and divide it by the slope of the transient at the threshold crossing of a 2 fC hit. The transistor estimate is the jitter bench on the extracted core, and the model makes the same estimate from its own noise and transient. The agreement is the model bench's, in percent of the transistor estimate.
+Jitter is an estimate. ngspice's devices are silent in a transient, so we take the rms noise at `out` from `.noise`, integrated from 1 kHz to 10 GHz at the baseline, and divide it by the slope of the transient at the threshold crossing of a 2 fC hit. The transistor estimate is the jitter bench on the extracted channel, and the model makes the same estimate from its own noise and transient. The agreement is the model bench's, in percent of the transistor estimate.
 
 | Corner | Transistor noise (mV rms) | Transistor slope (mV/ns) | Transistor jitter (ps) | Model noise (mV rms) | Model slope (mV/ns) | Model jitter (ps) | Agreement (%) |
 |---|---|---|---|---|---|---|---|
-| typical | 2.02 | 28.9 | 69.9 | 2.05 | 27.7 | 74.2 | 6.2 |
-| slow | 1.66 | 27.8 | 59.8 | 1.72 | 26.6 | 64.8 | 8.3 |
-| fast | 2.43 | 28.5 | 85.5 | 2.47 | 26.9 | 91.8 | 7.5 |
+| typical | 1.98 | 28.5 | 69.5 | 2.06 | 27.2 | 75.7 | 8.8 |
+| slow | 1.63 | 27.2 | 60.0 | 1.72 | 26.1 | 66.0 | 9.9 |
+| fast | 2.37 | 27.8 | 85.1 | 2.47 | 26.4 | 93.7 | 10.1 |
 
 Against charge, at typical, the estimate falls as the slope at the threshold grows. The threshold stays at 2,000 e-. The transistor point at 2 fC is the run's own, and those at 1, 5 and 10 fC come from the jitter bench run again at each charge by `make datasheet`. The specification's jitter row applies at 2 fC alone.
 
-| Charge (fC) | Transistor, extracted core (ps) | Model (ps) |
+| Charge (fC) | Transistor, extracted channel (ps) | Model (ps) |
 |---|---|---|
-| 1 | 156.9 | 166.8 |
-| 2 | 69.9 | 74.2 |
-| 5 | 36.3 | 38.8 |
-| 10 | 29.0 | 29.1 |
+| 1 | 157.3 | 170.3 |
+| 2 | 69.5 | 75.7 |
+| 5 | 36.2 | 39.3 |
+| 10 | 28.9 | 29.4 |
 
 ![Jitter against charge](datasheet/jitter.png)
 
 Made by `make datasheet`: the points by `signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f` and the run's own 2 fC point, the curve by `tools/datasheet.py` from the model's parameters at typical.
 
+The channel is specified on 50 to 150 fF of sensor, while the jitter row holds at 100 fF. `make datasheet` runs the jitter bench again on each capacitance at every corner. Each run sets the threshold 2,000 e- above the baseline from its own gain:
+
+| Sensor (fF) | Typical (ps) | Slow (ps) | Fast (ps) | Source |
+|---|---|---|---|---|
+| 50 | 50.9 | 45.8 | 59.8 | extracted channel |
+| 100 | 69.5 | 60.0 | 85.1 | extracted channel |
+| 150 | 91.9 | 77.4 | 113.3 | extracted channel |
+
+From 50 to 150 fF at typical the noise at `out` goes from 1.90 to 2.06 mV rms and the slope at the threshold from 37.2 to 22.4 mV/ns.
+
+Made by `make datasheet` with `signoff sim signoff/azul.toml jitter --corner typical,slow,fast --at csens=50f,100f,150f`.
+
 The noise at `out` comes from these groups of devices (mV rms, transistor and model):
 
 | Group | Typical transistor | Typical model | Slow transistor | Slow model | Fast transistor | Fast model |
 |---|---|---|---|---|---|---|
-| ML | 1.38 | 1.42 | 1.15 | 1.21 | 1.63 | 1.68 |
-| Krummenacher, rest | 0.92 | 0.94 | 0.75 | 0.78 | 1.14 | 1.16 |
-| CSA input device | 0.93 | 0.95 | 0.76 | 0.78 | 1.09 | 1.12 |
-| CSA load copies | 0.54 | 0.53 | 0.40 | 0.39 | 0.70 | 0.69 |
-| cascodes and bias | 0.40 | 0.39 | 0.35 | 0.35 | 0.49 | 0.46 |
-| other blocks | 0.11 | 0.07 | 0.10 | 0.06 | 0.13 | 0.07 |
+| ML | 1.35 | 1.41 | 1.13 | 1.21 | 1.58 | 1.68 |
+| Krummenacher, rest | 0.90 | 0.94 | 0.73 | 0.78 | 1.10 | 1.16 |
+| CSA input device | 0.91 | 0.95 | 0.75 | 0.78 | 1.07 | 1.12 |
+| CSA load copies | 0.53 | 0.53 | 0.39 | 0.39 | 0.69 | 0.69 |
+| cascodes and bias | 0.39 | 0.39 | 0.35 | 0.35 | 0.48 | 0.46 |
+| other blocks | 0.13 | 0.07 | 0.12 | 0.06 | 0.14 | 0.07 |
 
 ![Noise at out by group](datasheet/noise.png)
 
@@ -167,12 +181,12 @@ The model (`azul/model.py`) treats the CSA as three nodes (`in`, `out` and the K
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| ENC (e- rms) | 136 | 133 | 142 |
-| charge gain (mV/fC) | 94.1 | 80.9 | 108.7 |
-| noise at `out` (mV rms) | 2.05 | 1.72 | 2.47 |
-| slope at the threshold, 2 fC (mV/ns) | 27.7 | 26.6 | 26.9 |
-| jitter at 2 fC, estimate (ps) | 74.2 | 64.8 | 91.8 |
-| time walk 1 to 10 fC (ns) | 35.2 | 47.2 | 25.1 |
+| ENC (e- rms) | 137 | 133 | 143 |
+| charge gain (mV/fC) | 93.8 | 80.7 | 108.2 |
+| noise at `out` (mV rms) | 2.06 | 1.72 | 2.47 |
+| slope at the threshold, 2 fC (mV/ns) | 27.2 | 26.1 | 26.4 |
+| jitter at 2 fC, estimate (ps) | 75.7 | 66.0 | 93.7 |
+| time walk 1 to 10 fC (ns) | 28.5 | 36.7 | 21.1 |
 
 ![Time walk](datasheet/walk.png)
 
@@ -180,52 +194,53 @@ Made by `make datasheet`: `model.edge_time` for each charge, from the model's pa
 
 ## Baseline after a hit
 
-Once the Krummenacher network has returned the charge of a hit, the output dips below its baseline, because the leakage loop's integrating node has moved and takes time to come back. After a 10 fC hit on the extracted core at typical, the output goes down to 8.7 mV below its baseline and stays more than 1 mV low for 8.5 µs (8.3 µs at slow and 8.5 µs at fast). At the bottom of the dip a second hit needs about 591 e- more to reach the threshold. After 1 and 2 fC at typical the dip is 3.4 and 3.6 mV deep and lasts 0.11 and 2.57 µs. The model puts the dip after 10 fC at 9.2 mV for 8.7 µs at typical.
+Once the Krummenacher network has returned the charge of a hit, the output dips below its baseline, because the leakage loop's integrating node has moved and takes time to come back. After a 10 fC hit on the extracted channel at typical, the output goes down to 8.6 mV below its baseline and stays more than 1 mV low for 8.5 µs (8.3 µs at slow and 8.5 µs at fast). At the bottom of the dip a second hit needs about 597 e- more to reach the threshold. After 1 and 2 fC at typical the dip is 3.2 and 3.4 mV deep and lasts 0.11 and 2.56 µs. The model puts the dip after 10 fC at 9.2 mV for 8.7 µs at typical.
 
 | Figure | Source | Typical | Slow | Fast |
 |---|---|---|---|---|
-| peak at 10 fC (mV) | extracted core | 860 | 750 | 969 |
-| depth below the baseline after 10 fC (mV) | extracted core | 8.7 | 11.1 | 8.2 |
-| time more than 1 mV low after 10 fC (µs) | extracted core | 8.51 | 8.31 | 8.49 |
+| peak at 10 fC (mV) | extracted channel | 836 | 732 | 938 |
+| depth below the baseline after 10 fC (mV) | extracted channel | 8.6 | 10.9 | 8.1 |
+| time more than 1 mV low after 10 fC (µs) | extracted channel | 8.54 | 8.33 | 8.51 |
 | depth below the baseline after 10 fC (mV) | model | 9.2 | 9.5 | 8.8 |
 | time constant of its return (µs) | model | 3.94 | 3.80 | 4.00 |
 | time more than 1 mV low after 10 fC (µs) | model | 8.74 | 8.55 | 8.70 |
 
 ![CSA output after a hit](datasheet/response.png)
 
-Made by `make datasheet` from `signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f` (extracted core). The transistor lines of the table at slow and fast come from `signoff sim signoff/azul.toml response --corner slow,fast`, at the bench's own 10 fC.
+Made by `make datasheet` from `signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f` (extracted channel). The transistor lines of the table at slow and fast come from `signoff sim signoff/azul.toml response --corner slow,fast`, at the bench's own 10 fC.
 
 ## Trim
 
-Each code step moves the threshold by 138 to 141 e- at typical, and the end codes lie 1048 e- below and 1047 e- above mid-scale (the mean of codes 7 and 8). A higher code raises the threshold. The trimdac bench finds the trip point of each code and turns it into electrons at the channel's gain of 92.4 mV/fC.
+Each code step moves the threshold by 126 to 128 e- at typical, and the end codes lie 954 e- below and 952 e- above mid-scale (the mean of codes 7 and 8). A higher code raises the threshold. The trimdac bench finds the trip point of each code and turns it into electrons at the channel's gain of 90.2 mV/fC.
 
 ![Threshold against trim code](datasheet/trim.png)
 
-Made by `make datasheet` from the trimdac bench of the run (extracted core).
+Made by `make datasheet` from the trimdac bench of the run (extracted channel).
 
-Over 30 mismatch samples at typical, the threshold offset has a σ of 250 e- before trim (mean -144 e-). The trim bench then sets each sample's code by the model's trim search, in 1 to 3 trials a sample, and the σ after trim is 40 e- (mean 2 e-), with codes from 4 to 12.
+Over 30 mismatch samples at typical, the threshold offset has a σ of 242 e- before trim (mean -73 e-). The trim bench then sets each sample's code by the model's trim search, in 1 to 3 trials a sample, and the σ after trim is 38 e- (mean 1 e-), with codes from 5 to 12.
 
 ![Dispersion before and after trim](datasheet/dispersion.png)
 
-Made by `make datasheet` from the dispersion and trim benches of the run (extracted core, codes from the model).
+Made by `make datasheet` from the dispersion and trim benches of the run (extracted channel, codes from the model).
 
 ## Layout
 
-![The four drawn blocks: csa_amp, csa_feedback, discriminator and injector](layout.png)
+![The drawn channel](layout.png)
 
 The picture is made from the built layout by `make pictures`.
 
 ## How the figures were made
 
-`make datasheet` runs `make test` first when there is no finished run in `build/signoff`. That draws the layout (`make layout`), runs `signoff run` on each drawn block's configuration and then `signoff run signoff/azul.toml`. It then adds three short runs that the full run does not make, because signoff run skips the response bench, which no row uses, and runs the jitter bench at 2 fC alone. Last it writes this page with `tools/datasheet.py`:
+`make datasheet` runs `make test` first when there is no finished run in `build/signoff`. That draws the layout (`make layout`), runs `signoff run` on each drawn cell's configuration and then `signoff run signoff/azul.toml`. It then adds four short runs that the full run does not make, because signoff run skips the response bench, which no row uses, and runs the jitter bench at 2 fC and 100 fF alone. Last it writes this page with `tools/datasheet.py`:
 
 ```
 signoff sim signoff/azul.toml response --corner typical --at qhit=1f,2f,10f --out build/datasheet/response
 signoff sim signoff/azul.toml response --corner slow,fast --out build/datasheet/response_corners
 signoff sim signoff/azul.toml jitter --corner typical --at qhit=1f,5f,10f --out build/datasheet/jitter
+signoff sim signoff/azul.toml jitter --corner typical,slow,fast --at csens=50f,100f,150f --out build/datasheet/jitter_csens
 .venv/bin/python tools/datasheet.py --run-name "the run, with its commit"
 ```
 
-The channel benches are the ngspice decks in `benches/` on `analog/channel.spice`, which wires the blocks and holds the wire estimates. signoff replaces each drawn block by its extracted netlist. The `model` and `trim` benches are Python commands (`benches/model.py` and `benches/trim.py`) that simulate the blocks through the same netlists. The corners are those of `signoff/azul.limits.toml`, listed above, and the 30 mismatch samples use signoff's fixed seeds.
+The channel benches are the ngspice decks in `benches/` on `analog/channel.spice`, which wires the blocks. signoff replaces the channel by the flat extraction of its drawn top level, and the model's block decks get each block's own extraction. The `model` and `trim` benches are Python commands (`benches/model.py` and `benches/trim.py`) that simulate the blocks through the same netlists. The corners are those of `signoff/azul.limits.toml`, listed above, and the 30 mismatch samples use signoff's fixed seeds.
 
-These figures are estimates and say so: jitter (noise over slope, since ngspice has no noise in a transient), every figure tagged model, and the trim codes, which the model chooses and the transistors then judge. The wire estimates between blocks stand in for the channel's top level, which is not drawn yet. The block configurations do not simulate mismatch.
+These figures are estimates and say so: jitter (noise over slope, since ngspice has no noise in a transient), every figure tagged model, and the trim codes, which the model chooses and the transistors then judge. The cell configurations do not simulate mismatch.
