@@ -18,7 +18,7 @@ Each port of a block is held by a voltage source at its operating point, so a po
 
 Capacitances are read at 100 MHz, near the speed of the CSA's rise. Below a few MHz the Krummenacher pair's tail node makes part of gK lag, and that lag shows as less capacitance from `in` to `out` than Cf. The model keeps this as a pole on that part of gK (about 4 MHz). On the same block simulations at typical, a trial of the model with one flat gK gave 1.77 mV of noise at `out` and 63.8 ps, and the pole brings it to 2.05 mV, against 2.02 mV from the transistors.
 
-CT adds the 100 fF sensor and the 5 fF wire estimate on `in` from `analog/channel.spice` to the blocks' capacitances at `in`, and CL adds the 5 fF estimate on `out`.
+CT adds the 100 fF sensor and the top level's wiring on `in` to the blocks' capacitances at `in`, and CL adds the top level's wiring on `out`. The wiring is what the channel's extraction carries on each net less what the blocks' own extractions carry on their ports there (7.4 and 4.4 fF in the CI run at 5da3f50), all counted to ground. About 0.3 fF of it lies between `in` and `out` and so belongs to Cf, which the model leaves out, and in that run its charge gain reads 4 % above the transistors'.
 
 ## Equations
 
