@@ -324,7 +324,7 @@ The channel is held to its specification at three corners, typical, slow and fas
 
 ## Specified corners
 
-Every bench of `{SPECIFIED}` is run once, and each row is simulated at the corners it names. A cell holds the row's figures at that corner, one for each point (for example `csens=50f / csens=150f`), with a range where a bench prints several values at one point, and the netlist that made them in parentheses. The status is signoff's, over every corner of the row.
+Every bench of `{SPECIFIED}` that a row uses is run once, and each row is simulated at the corners it names. A cell holds the row's figures at that corner, one for each point (for example `csens=50f / csens=150f`), with a range where a bench prints several values at one point, and the netlist that made them in parentheses. The status is signoff's, over every corner of the row.
 
 {corner_section(locked.get("corner", []))}
 
@@ -371,7 +371,10 @@ def main():
 
     # Sampled rows take longest, so their benches go first.
     sampled = {row["figure"].split(".")[0] for row in specified_config.get("spec", []) if row.get("samples")}
-    benches = sorted((bench["name"] for bench in specified_config.get("bench", [])), key=lambda name: name not in sampled)
+    # A bench that no row uses leaves no values (signoff run skips it too).
+    used = {row["figure"].split(".")[0] for row in specified_config.get("spec", [])}
+    benches = sorted((bench["name"] for bench in specified_config.get("bench", []) if bench["name"] in used),
+                     key=lambda name: name not in sampled)
     abouts = {row.get("about", row["name"]): row["name"] for row in specified_config.get("spec", [])}
     specified = [Run(SPECIFIED, abouts, bench, "", OUT / "specified" / bench) for bench in benches]
     crossed = [Run(CROSSINGS, abouts, bench, corner["name"], OUT / "crossed" / corner["name"] / bench)
