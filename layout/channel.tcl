@@ -266,7 +266,6 @@ foreach {x y} [list $xa $y_pin $xb $y_pin $xda $yda $xdb $ydb] {
 draw::path m4 0.4 $xa $y_pin $xa $y_track_a $xda $y_track_a $xda $yda
 draw::path m4 0.4 $xb $y_pin $xb [expr {$ydb + $jog}] [expr {$xb - 1.0}] [expr {$ydb + $jog}] \
     [expr {$xb - 1.0}] $ydb $xdb $ydb
-puts "LOADS $length_a, $length_b + 2 * $jog"
 
 foreach name {trim0 trim1 trim2 trim3 ibias_trim} {
     lassign [chan::at trim_dac $name] x -
@@ -324,17 +323,13 @@ draw::path m1 0.29 $xi $yi $xi $y_inj_vdd $x_dac_vdd $y_inj_vdd $x_dac_vdd $y_da
 lassign [chan::at trim_dac vss] x y
 draw::vwire m1 $x $vss_lo $y 0.8
 
+# placement, for the log
 foreach cell {csa_feedback csa_amp injector discriminator trim_dac} {
     puts "BLOCK $cell [chan::bbox $cell]"
-    foreach name [array names chan::block $cell,*] {
-        set n [lindex [split $name ,] 1]
-        if {$n in {bbox at}} continue
-        puts "  PIN $n [chan::pin $cell $n]"
-    }
 }
 
 # ---------------------------------------------------------------------------
-# checks
+# Magic's DRC over the hierarchy, for the log; signoff judges it
 
 select top cell
 drc check
