@@ -5,36 +5,12 @@ set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 
-# centre of gate pad K of NAME on SIDE
-proc pad {name side k} {
-    lassign [lindex [draw::gate $name $side] $k] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
 # metal of gate pad K of NAME on SIDE, grown away from the channel by GROW
 proc padmetal {name side k grow} {
     lassign [lindex [draw::gate $name $side] $k] x1 y1 x2 y2
     set up [expr {$side eq "top" ? $grow : 0}]
     set down [expr {$side eq "bot" ? $grow : 0}]
     draw::rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03 - $down}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03 + $up}]
-}
-
-# via2 with the wider metal that its enclosure rules ask for
-proc via2 {x y} {
-    draw::via via2 $x $y
-    draw::rect m2 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
-    draw::rect m3 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
-}
-
-# metal1 up to metal3 at x y
-proc stack {x y} {
-    draw::via via1 $x $y
-    via2 $x $y
-}
-
-proc midy {name} {
-    lassign [draw::sdy $name] y1 y2
-    return [expr {($y1 + $y2) / 2.0}]
 }
 
 # column J of NAME joined to the gate pad K on SIDE (a diode or a dummy)
@@ -50,24 +26,6 @@ proc tie {name j side k} {
     } else {
         draw::rect m1 [expr {$x - 0.115}] [expr {$y1 - 0.03}] [expr {$x + 0.115}] [expr {$sy1 + 0.1}]
     }
-}
-
-# column J of NAME to a contact on the ring line at x RING
-proc toring {name j ring} {
-    set x [draw::sd $name $j]
-    set y [midy $name]
-    lassign [draw::sdy $name] sy1 sy2
-    draw::via mcon $ring $y
-    if {$x > $ring} {
-        draw::rect m1 [expr {$ring - 0.145}] $sy1 [expr {$x + 0.115}] $sy2
-    } else {
-        draw::rect m1 [expr {$x - 0.115}] $sy1 [expr {$ring + 0.145}] $sy2
-    }
-}
-
-# local interconnect between two ring lines
-proc lijoin {x1 y1 x2 y2} {
-    draw::rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
 }
 
 # mirror row
@@ -101,13 +59,13 @@ for {set x 2.0} {$x < [lindex $bounds end] - 0.6} {set x [expr {$x + 2.0}]} {
 foreach name {dummy_left dummy_right} {
     tie $name 0 bot 0
     tie $name 1 bot 0
-    lassign [pad $name bot 0] x y
+    lassign [draw::pad $name bot 0] x y
     draw::rect m1 [expr {$x - 0.5}] $my [expr {$x + 0.5}] $y
 }
 
 # diode and sources
 tie Xdiode 1 top 0
-set y [midy Xdiode]
+set y [draw::midy Xdiode]
 draw::via mcon $shared $y
 lassign [draw::sdy Xdiode] sy1 sy2
 draw::rect m1 [expr {[draw::sd Xmirror 1] - 0.115}] $sy1 [expr {[draw::sd Xdiode 0] + 0.115}] $sy2
@@ -123,19 +81,19 @@ draw::device $nfet Xrefsink 26.93 $by w 1.1 l 4 nf 1 guard 1
 draw::device $nfet Xinvn 39.43 $by w 0.42 l 0.15 nf 1 guard 1
 foreach name {Xfloor Xrefdiode Xrefsink Xgain Xinvn} {
     lassign [draw::bbox $name] x1 y1 x2 y2
-    lijoin [expr {$x1 + 0.4}] $mtop [expr {$x1 + 0.6}] $y1
+    draw::lijoin [expr {$x1 + 0.4}] $mtop [expr {$x1 + 0.6}] $y1
 }
 
 # references: a diode and its sink
 tie Xrefdiode 0 top 0
-set y [midy Xrefsink]
+set y [draw::midy Xrefsink]
 draw::via mcon 26.43 $y
 lassign [draw::sdy Xrefsink] sy1 sy2
 draw::rect m1 [expr {[draw::sd Xrefdiode 1] - 0.115}] $sy1 [expr {[draw::sd Xrefsink 0] + 0.115}] $sy2
 
 # second stage and inverter sources
-toring Xgain 0 16.43
-toring Xinvn 0 39.43
+draw::toring Xgain 0 16.43
+draw::toring Xinvn 0 39.43
 padmetal Xinvn bot 0 0.07
 
 # input pair
@@ -147,20 +105,20 @@ draw::device $pfet pair 0 $py w 7.5 l 0.5 nf 10 guard 1
 draw::device $pfet Xceiling 9.54 $py w 1 l 0.5 nf 1 guard 1
 lassign [draw::bbox Xceiling] x1 y1 x2 y2
 draw::rect nwell 9.0 [expr {$y1 - 0.265}] 9.58 [expr {$y2 + 0.265}]
-lijoin 9.04 [expr {$y1 + 0.8}] 9.54 [expr {$y1 + 1.2}]
+draw::lijoin 9.04 [expr {$y1 + 0.8}] 9.54 [expr {$y1 + 1.2}]
 
 # dummy gates on common
 tie pair 0 top 0
 tie pair 10 top 9
 
 # out and vth on opposite sides of the pair
-set outy [lindex [pad pair bot 1] 1]
-foreach k {1 2 7 8} { draw::via via1 [lindex [pad pair bot $k] 0] $outy }
-draw::hwire m2 -1.5 [lindex [pad pair bot 8] 0] $outy 0.32
+set outy [lindex [draw::pad pair bot 1] 1]
+foreach k {1 2 7 8} { draw::via via1 [lindex [draw::pad pair bot $k] 0] $outy }
+draw::hwire m2 -1.5 [lindex [draw::pad pair bot 8] 0] $outy 0.32
 draw::pin out m2 -1.5 [expr {$outy - 0.16}] -1.0 [expr {$outy + 0.16}]
-set vthy [lindex [pad pair top 3] 1]
-foreach k {3 4 5 6} { draw::via via1 [lindex [pad pair top $k] 0] $vthy }
-draw::hwire m2 -1.5 [lindex [pad pair top 6] 0] $vthy 0.32
+set vthy [lindex [draw::pad pair top 3] 1]
+foreach k {3 4 5 6} { draw::via via1 [lindex [draw::pad pair top $k] 0] $vthy }
+draw::hwire m2 -1.5 [lindex [draw::pad pair top 6] 0] $vthy 0.32
 draw::pin vth m2 -1.5 [expr {$vthy - 0.16}] -1.0 [expr {$vthy + 0.16}]
 
 # drains and common source
@@ -176,37 +134,37 @@ draw::rect m1 -0.145 [expr {$commony - 0.145}] [draw::sd pair 0] [expr {$commony
 
 # load_a down to the mirror gates and the floor
 set loadax 12.5
-set gatey [expr {[lindex [pad Xmirror top 0] 1] + 0.05}]
+set gatey [expr {[lindex [draw::pad Xmirror top 0] 1] + 0.05}]
 draw::hwire m2 [draw::sd pair 2] $loadax $loaday 0.3
-via2 $loadax $loaday
+draw::via2 $loadax $loaday
 draw::vwire m3 $loadax $gatey $loaday 0.3
 draw::pin load_a m3 [expr {$loadax - 0.15}] 5.0 [expr {$loadax + 0.15}] 5.5
-stack $loadax $gatey
+draw::stack $loadax $gatey
 lassign [lindex [draw::gate Xmirror top] 0] x1 y1 x2 y2
 lassign [lindex [draw::gate Xdiode top] 0] x3 y3 x4 y4
 draw::rect m1 $x2 [expr {$y1 - 0.03}] $x3 [expr {$y2 + 0.03}]
-lassign [pad Xfloor bot 0] floorx floory
+lassign [draw::pad Xfloor bot 0] floorx floory
 set floory [expr {$floory - 0.05}]
-via2 $loadax $floory
+draw::via2 $loadax $floory
 draw::hwire m2 $loadax $floorx $floory 0.3
 draw::via via1 $floorx $floory
 
 # load_b to the mirror output, the floor, the ceiling and the second stage
 set loadbx 13.3
-set outputy [midy Xmirror]
-lassign [pad Xgain top 0] gainx gainy
+set outputy [draw::midy Xmirror]
+lassign [draw::pad Xgain top 0] gainx gainy
 set gainy [expr {$gainy + 0.05}]
 draw::hwire m2 [draw::sd pair 4] $gainx $loadby 0.3
 draw::via via1 $gainx $loadby
 draw::vwire m3 $loadbx $outputy $loadby 0.3
-via2 $loadbx $loadby
-via2 $loadbx $outputy
+draw::via2 $loadbx $loadby
+draw::via2 $loadbx $outputy
 draw::hwire m2 [draw::sd Xmirror 0] $loadbx $outputy 0.3
 draw::via via1 [draw::sd Xmirror 0] $outputy
 # Xfloor's contacts sit low on its columns, clear of the load_b strap to Xgain
 # that crosses the upper half of the cell.
 set sourcey [expr {[lindex [draw::sdy Xfloor] 0] + 0.4}]
-via2 $loadbx $sourcey
+draw::via2 $loadbx $sourcey
 draw::hwire m2 $loadbx [draw::sd Xfloor 0] $sourcey 0.3
 draw::via via1 [draw::sd Xfloor 0] $sourcey
 draw::pin load_b m3 [expr {$loadbx - 0.15}] 2.0 [expr {$loadbx + 0.15}] 2.5
@@ -219,12 +177,12 @@ draw::via mcon $column $mtop
 
 # ibias_disc
 set refx [draw::sd Xrefdiode 0]
-set refy [midy Xrefdiode]
-stack $refx $refy
+set refy [draw::midy Xrefdiode]
+draw::stack $refx $refy
 draw::vwire m3 $refx -1.0 $refy 0.3
 draw::pin ibias_disc m3 [expr {$refx - 0.15}] -1.0 [expr {$refx + 0.15}] -0.5
-set sinkx [lindex [pad Xrefsink bot 0] 0]
-set refgatex [lindex [pad Xrefdiode bot 0] 0]
+set sinkx [lindex [draw::pad Xrefsink bot 0] 0]
+set refgatex [lindex [draw::pad Xrefdiode bot 0] 0]
 draw::via via1 $refgatex $floory
 draw::via via1 $sinkx $floory
 draw::hwire m2 $refgatex $sinkx $floory 0.3
@@ -239,7 +197,7 @@ draw::device $pfet Xload 37.78 $ty w 5 l 1 nf 1 guard 1
 draw::device $pfet Xinvp 40.71 $ty w 0.84 l 0.15 nf 1 guard 1
 lassign [draw::bbox Xinvp] x1 y1 x2 y2
 draw::rect nwell 40.17 [expr {$y1 - 0.265}] 40.75 [expr {$y2 + 0.265}]
-lijoin 40.21 [expr {$y1 + 0.8}] 40.71 [expr {$y1 + 1.2}]
+draw::lijoin 40.21 [expr {$y1 + 0.8}] 40.71 [expr {$y1 + 1.2}]
 set ttop [lindex [draw::bbox tail] 3]
 
 # vdd rail on the top ring
@@ -274,69 +232,69 @@ foreach j {2 4 6 10 12 14} { draw::via via1 [draw::sd tail $j] $tailcy }
 set commonx 11.8
 draw::hwire m2 [draw::sd pair 0] $commonx $commony 0.3
 draw::vwire m3 $commonx $commony $tailcy 0.3
-via2 $commonx $commony
-via2 $commonx $tailcy
+draw::via2 $commonx $commony
+draw::via2 $commonx $tailcy
 
 # Xload source beside the last dummy, gate over a hop
 lassign [draw::sdy Xload] sy1 sy2
 draw::rect m1 [expr {[draw::sd tail 16] - 0.115}] [expr {$sy1 + 0.5}] [expr {[draw::sd Xload 0] + 0.115}] [expr {$sy2 - 0.5}]
-set loadgatex [lindex [pad Xload bot 0] 0]
-set hopx [lindex [pad tail bot 14] 0]
+set loadgatex [lindex [draw::pad Xload bot 0] 0]
+set hopx [lindex [draw::pad tail bot 14] 0]
 draw::via via1 $hopx $pgatey
 draw::via via1 $loadgatex $pgatey
 draw::hwire m2 $hopx $loadgatex $pgatey 0.3
 
 # pgate down to the reference sink
 set pgatex [draw::sd Xrefsink 1]
-set sinky [midy Xrefsink]
-stack $pgatex $sinky
+set sinky [draw::midy Xrefsink]
+draw::stack $pgatex $sinky
 draw::vwire m3 $pgatex $sinky $pgatey 0.3
-stack $pgatex $pgatey
+draw::stack $pgatex $pgatey
 
 # vdd down to the floor clamp
 set vddx [draw::sd Xfloor 1]
-stack $vddx $sourcey
+draw::stack $vddx $sourcey
 draw::vwire m3 $vddx $sourcey $vddy 0.3
-via2 $vddx $vddy
+draw::via2 $vddx $vddy
 
 # stage2, from Xgain around the pair's far side to Xload and the inverter
 set stagex [draw::sd Xload 1]
 set stagetop [expr {[lindex [draw::sdy Xload] 0] + 0.4}]
-lassign [pad Xinvn top 0] invx stagey
+lassign [draw::pad Xinvn top 0] invx stagey
 set stagey [expr {$stagey + 0.05}]
 set risex 19.0
 set acrossy 12.0
 draw::via via1 [draw::sd Xgain 1] $stagey
 draw::hwire m2 [draw::sd Xgain 1] $risex $stagey 0.3
-via2 $risex $stagey
+draw::via2 $risex $stagey
 draw::vwire m3 $risex $stagey $acrossy 0.3
-via2 $risex $acrossy
+draw::via2 $risex $acrossy
 draw::hwire m2 $risex $stagex $acrossy 0.3
-via2 $stagex $acrossy
-stack $stagex $stagetop
+draw::via2 $stagex $acrossy
+draw::stack $stagex $stagetop
 draw::vwire m3 $stagex $stagey $stagetop 0.3
-via2 $stagex $stagey
+draw::via2 $stagex $stagey
 draw::hwire m2 $stagex $invx $stagey 0.3
 draw::via via1 $invx $stagey
-set invpx [lindex [pad Xinvp bot 0] 0]
+set invpx [lindex [draw::pad Xinvp bot 0] 0]
 draw::vwire m2 $stagex $pgatey $stagetop 0.3
 draw::hwire m2 $stagex $invpx $pgatey 0.3
 draw::via via1 $invpx $pgatey
 padmetal Xinvp top 0 0.07
 
 # inverter supply
-toring Xinvp 0 40.71
+draw::toring Xinvp 0 40.71
 
 # hit
 set hitx 43.0
-set hity [midy Xinvn]
-set hittop [midy Xinvp]
+set hity [draw::midy Xinvn]
+set hittop [draw::midy Xinvp]
 draw::via via1 [draw::sd Xinvn 1] $hity
 draw::hwire m2 [draw::sd Xinvn 1] $hitx $hity 0.3
 draw::via via1 [draw::sd Xinvp 1] $hittop
 draw::hwire m2 [draw::sd Xinvp 1] $hitx $hittop 0.3
-via2 $hitx $hity
-via2 $hitx $hittop
+draw::via2 $hitx $hity
+draw::via2 $hitx $hittop
 draw::vwire m3 $hitx $hity $hittop 0.3
 draw::pin hit m3 [expr {$hitx - 0.15}] [expr {$hity + 1.0}] [expr {$hitx + 0.15}] [expr {$hity + 1.6}]
 

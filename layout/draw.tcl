@@ -171,6 +171,51 @@ proc draw::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# shared by the discriminator and the trim DAC
+
+# centre of gate pad K of NAME on SIDE
+proc draw::pad {name side k} {
+    lassign [lindex [draw::gate $name $side] $k] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# via2 with the wider metal that its enclosure rules ask for
+proc draw::via2 {x y} {
+    draw::via via2 $x $y
+    draw::rect m2 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+    draw::rect m3 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+}
+
+# metal1 up to metal3 at x y
+proc draw::stack {x y} {
+    draw::via via1 $x $y
+    draw::via2 $x $y
+}
+
+# mid-height of NAME's diffusion
+proc draw::midy {name} {
+    lassign [draw::sdy $name] y1 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# column J of NAME to a contact on the ring line at x RING
+proc draw::toring {name j ring} {
+    set x [draw::sd $name $j]
+    set y [draw::midy $name]
+    lassign [draw::sdy $name] sy1 sy2
+    draw::via mcon $ring $y
+    if {$x > $ring} {
+        draw::rect m1 [expr {$ring - 0.145}] $sy1 [expr {$x + 0.115}] $sy2
+    } else {
+        draw::rect m1 [expr {$x - 0.115}] $sy1 [expr {$ring + 0.145}] $sy2
+    }
+}
+
+# local interconnect between two ring lines
+proc draw::lijoin {x1 y1 x2 y2} {
+    draw::rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+}
+
 # write the block as ../CELL.gds, beside the block's own run folder
 proc draw::finish {cell} {
     select top cell

@@ -5,48 +5,6 @@ set nfet sky130_fd_pr__nfet_01v8
 set lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 
-proc midy {name} {
-    lassign [draw::sdy $name] y1 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
-# centre of gate pad K of NAME on SIDE
-proc pad {name side k} {
-    lassign [lindex [draw::gate $name $side] $k] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-# via2 with the wider metal that its enclosure rules ask for
-proc via2 {x y} {
-    draw::via via2 $x $y
-    draw::rect m2 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
-    draw::rect m3 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
-}
-
-# metal1 up to metal3 at x y
-proc stack {x y} {
-    draw::via via1 $x $y
-    via2 $x $y
-}
-
-# column J of NAME to a contact on the ring line at x RING
-proc toring {name j ring} {
-    set x [draw::sd $name $j]
-    set y [midy $name]
-    lassign [draw::sdy $name] sy1 sy2
-    draw::via mcon $ring $y
-    if {$x > $ring} {
-        draw::rect m1 [expr {$ring - 0.145}] $sy1 [expr {$x + 0.115}] $sy2
-    } else {
-        draw::rect m1 [expr {$x - 0.115}] $sy1 [expr {$ring + 0.145}] $sy2
-    }
-}
-
-# local interconnect between two ring lines
-proc lijoin {x1 y1 x2 y2} {
-    draw::rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-}
-
 # metal of an unused gate pad, grown away from the channel to its minimum area
 proc padmetal {name side} {
     lassign [lindex [draw::gate $name $side] 0] x1 y1 x2 y2
@@ -101,14 +59,14 @@ foreach kind $order {
     lassign [draw::bbox $name] x1 y1 x2 y2
     set drain [draw::sd $name 0]
     set source [draw::sd $name 4]
-    set ymid [midy $name]
+    set ymid [draw::midy $name]
     lassign [draw::sdy $name] sy1 sy2
     set pads [draw::gate $name top]
-    set topy [lindex [pad $name top 0] 1]
+    set topy [lindex [draw::pad $name top 0] 1]
 
     if {$kind eq "d"} {
         # dummy, columns down to the bottom gate pads
-        lassign [pad $name bot 0] - boty
+        lassign [draw::pad $name bot 0] - boty
         draw::hwire m1 [expr {$drain - 0.115}] $x2 $boty 0.23
         for {set j 0} {$j < 5} {incr j} {
             set x [draw::sd $name $j]
@@ -125,7 +83,7 @@ foreach kind $order {
         # drain to its sink line, or a reference cell's to the reference line
         draw::via via1 $drain $ymid
         draw::hwire m2 [trunkx $kind] $drain $ymid 0.3
-        via2 [trunkx $kind] $ymid
+        draw::via2 [trunkx $kind] $ymid
         if {![dict exists $lowest $kind]} { dict set lowest $kind $ymid }
     }
     set y $y2
@@ -155,22 +113,22 @@ set castop [expr {max($castop, [lindex [draw::bbox cascode_ref] 3])}]
 
 foreach name {cascode0 cascode1 cascode2 cascode3 cascode_ref} {
     lassign [draw::bbox $name] x1 y1 - -
-    lijoin [expr {$x1 + 0.4}] $arraytop [expr {$x1 + 0.6}] $y1
+    draw::lijoin [expr {$x1 + 0.4}] $arraytop [expr {$x1 + 0.6}] $y1
     set pads [expr {$name eq "cascode3" ? {0 1} : {0}}]
     foreach k $pads {
-        lassign [pad $name bot $k] gx -
+        lassign [draw::pad $name bot $k] gx -
         padout $name bot $k $gatey
         draw::via via1 $gx $gatey
     }
 }
-lassign [pad cascode3 bot 0] gx -
+lassign [draw::pad cascode3 bot 0] gx -
 draw::hwire m2 $gx $gatex $gatey 0.3
 
 # sink lines onto the bit cascodes' sources
 for {set b 0} {$b < 4} {incr b} {
     set name cascode$b
     set x [draw::sd $name 0]
-    set y [midy $name]
+    set y [draw::midy $name]
     if {$b == 3} {
         # both source columns, joined under the drain's via
         set y [expr {[lindex [draw::sdy $name] 0] + 0.25}]
@@ -179,11 +137,11 @@ for {set b 0} {$b < 4} {incr b} {
         draw::hwire m2 $x $x2 $y 0.3
         padmetal $name top
     }
-    stack $x $y
+    draw::stack $x $y
     draw::vwire m3 $x [tracky $b] $y 0.3
-    via2 $x [tracky $b]
+    draw::via2 $x [tracky $b]
     draw::hwire m2 [trunkx $b] $x [tracky $b] 0.3
-    via2 [trunkx $b] [tracky $b]
+    draw::via2 [trunkx $b] [tracky $b]
     draw::vwire m3 [trunkx $b] [dict get $lowest $b] [tracky $b] 0.3
     padmetal $name top
 }
@@ -191,21 +149,21 @@ for {set b 0} {$b < 4} {incr b} {
 # reference cascode, drains on its own gate, source column to the reference line
 set name cascode_ref
 lassign [draw::sdy $name] sy1 sy2
-set topy [lindex [pad $name top 0] 1]
+set topy [lindex [draw::pad $name top 0] 1]
 foreach j {0 2 4} {
     set x [draw::sd $name $j]
     draw::rect m1 [expr {$x - 0.115}] [expr {$sy2 - 0.1}] [expr {$x + 0.115}] $topy
 }
 draw::hwire m1 [expr {[draw::sd $name 0] - 0.115}] [expr {[draw::sd $name 4] + 0.115}] $topy 0.23
 set x [draw::sd $name 1]
-set y [midy $name]
+set y [draw::midy $name]
 draw::via via1 [draw::sd $name 3] $y
 draw::hwire m2 $x [draw::sd $name 3] $y 0.3
-stack $x $y
+draw::stack $x $y
 draw::vwire m3 $x [tracky r] $y 0.3
-via2 $x [tracky r]
+draw::via2 $x [tracky r]
 draw::hwire m2 [trunkx r] $x [tracky r] 0.3
-via2 [trunkx r] [tracky r]
+draw::via2 [trunkx r] [tracky r]
 draw::vwire m3 [trunkx r] [dict get $lowest r] [tracky r] 0.3
 
 # ibias_trim line down to its pin
@@ -256,7 +214,7 @@ for {set b 0} {$b < 4} {incr b} {
     lassign [draw::bbox $a] ax1 - ax2 -
     lassign [draw::bbox $s] sx1 - sx2 -
     lassign [draw::bbox $n] nx1 - nx2 -
-    set ymid [midy $a]
+    set ymid [draw::midy $a]
 
     # substrate rings onto the cascode's ring where it lies below, or past it
     # onto the array's
@@ -269,7 +227,7 @@ for {set b 0} {$b < 4} {incr b} {
             set xs [expr {min($xs, $cx2 - 0.2)}]
             set below $cy2
         }
-        lijoin $xs $below [expr {$xs + 0.2}] $y1
+        draw::lijoin $xs $below [expr {$xs + 0.2}] $y1
     }
 
     # load_a from steer_a's left column down to its bus under the row
@@ -280,10 +238,10 @@ for {set b 0} {$b < 4} {incr b} {
 
     # tap between the two switches, straight down to the cascode's drain
     draw::hwire m1 [draw::sd $a 1] [draw::sd $s 0] $ymid 0.23
-    stack [sinkx $b] $ymid
+    draw::stack [sinkx $b] $ymid
     set c cascode$b
-    set cy [expr {max([midy $c], [lindex [draw::sdy $c] 1] - 0.25)}]
-    stack [draw::sd $c 1] $cy
+    set cy [expr {max([draw::midy $c], [lindex [draw::sdy $c] 1] - 0.25)}]
+    draw::stack [draw::sd $c 1] $cy
     draw::vwire m3 [sinkx $b] $cy $ymid 0.3
 
     # load_b from steer_b's right column
@@ -291,37 +249,37 @@ for {set b 0} {$b < 4} {incr b} {
     draw::hwire m1 [draw::sd $s 1] $loadbx $ymid 0.23
     draw::via via1 $loadbx $ymid
     draw::vwire m2 $loadbx $ymid $loadby 0.3
-    via2 $loadbx $loadby
+    draw::via2 $loadbx $loadby
 
     # inverter sources on their rings, vdd's ring on the top rail
-    toring $n 0 $nx1
-    toring $p 0 $nx1
+    draw::toring $n 0 $nx1
+    draw::toring $p 0 $nx1
     draw::via mcon [lindex [draw::center $p] 0] $ptop
 
     # trim from its pin to steer_b's gate and the inverter's gates, under the
     # row, so that it neither crosses nor runs beside load_b
-    lassign [pad $s bot 0] sgx -
-    lassign [pad $n bot 0] ngx -
-    lassign [pad $n top 0] igx igy
-    lassign [pad $p bot 0] - pgy
+    lassign [draw::pad $s bot 0] sgx -
+    lassign [draw::pad $n bot 0] ngx -
+    lassign [draw::pad $n top 0] igx igy
+    lassign [draw::pad $p bot 0] - pgy
     padout $s bot 0 $trimy
     padout $n bot 0 $trimy
     draw::vwire m1 $igx $igy $pgy 0.29
-    stack $sgx $trimy
-    stack $ngx $trimy
+    draw::stack $sgx $trimy
+    draw::stack $ngx $trimy
     draw::hwire m3 $sgx $ngx $trimy 0.3
     draw::vwire m3 [trimx $b] -0.7 $trimy 0.3
-    via2 [trimx $b] -0.7
+    draw::via2 [trimx $b] -0.7
     draw::pin trim$b m2 [expr {[trimx $b] - 0.15}] -1.0 [expr {[trimx $b] + 0.15}] -0.5
 
     # complement from the inverter's drains to steer_a's gate, under the row
     set barx [expr {$nx2 + 0.35}]
-    draw::hwire m1 [draw::sd $n 1] $barx [midy $n] 0.23
-    draw::via via1 $barx [midy $n]
-    draw::hwire m1 [draw::sd $p 1] $barx [midy $p] 0.23
-    draw::via via1 $barx [midy $p]
-    draw::vwire m2 $barx $belowy [midy $p] 0.3
-    lassign [pad $a bot 0] agx -
+    draw::hwire m1 [draw::sd $n 1] $barx [draw::midy $n] 0.23
+    draw::via via1 $barx [draw::midy $n]
+    draw::hwire m1 [draw::sd $p 1] $barx [draw::midy $p] 0.23
+    draw::via via1 $barx [draw::midy $p]
+    draw::vwire m2 $barx $belowy [draw::midy $p] 0.3
+    lassign [draw::pad $a bot 0] agx -
     padout $a bot 0 $belowy
     draw::via via1 $agx $belowy
     draw::hwire m2 $agx $barx $belowy 0.3
@@ -338,7 +296,7 @@ for {set b 0} {$b < 4} {incr b} {
 set loadapin [expr {[groupx 3] - 0.35}]
 set loadbpin [expr {$loadapin + 2.0}]
 draw::hwire m2 $loadapin [expr {[groupx 0] - 0.35}] $loaday 0.3
-via2 $loadapin $loaday
+draw::via2 $loadapin $loaday
 draw::hwire m3 [expr {$loadbpin - 0.15}] [expr {[lindex [draw::bbox steer_b0] 2] + 0.35}] $loadby 0.3
 draw::vwire m3 $loadapin $loaday $top 0.3
 draw::vwire m3 $loadbpin $loadby $top 0.3
