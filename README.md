@@ -1,6 +1,6 @@
 # azul-tock
 
-azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY130 at 1.8 V. A single-stage telescopic charge-sensitive amplifier (CSA) with a Krummenacher feedback integrates the electron charge of a sensor hit on a 10 fF MIM capacitor, a two-stage discriminator turns its output into a rising edge on `hit`, a 4-bit current DAC trims the threshold, and a test-charge injector on a 10 fF MIM capacitor lets the channel be calibrated without a sensor. The Krummenacher network returns the output at a constant current and sinks up to 15 nA of sensor leakage through an integrating loop, so the baseline stays at `vbl`. Every block is hand-written SPICE on nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1. The core, the four blocks on `in` and `out`, is drawn in Magic from the kit's own device generators, and the rows are simulated on its extracted netlists.
+azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY130 at 1.8 V. A single-stage telescopic charge-sensitive amplifier (CSA) with a Krummenacher feedback integrates the electron charge of a sensor hit on a 10 fF MIM capacitor, a two-stage discriminator turns its output into a rising edge on `hit`, a 4-bit current DAC trims the threshold, and a test-charge injector on a 10 fF MIM capacitor lets the channel be calibrated without a sensor. The Krummenacher network returns the output at a constant current and sinks up to 15 nA of sensor leakage through an integrating loop, so the baseline stays at `vbl`. Every block is hand-written SPICE on nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1. The whole channel is drawn in Magic from the kit's own device generators, its five blocks and the top level that wires them, and the rows are simulated on the flat extraction of the drawn channel.
 
 ```
              vinj  inj                                trim0..3  ibias_trim
@@ -23,48 +23,48 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY13
 
 ## Results
 
-The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit f71471c (32 min 17 s for the whole of CI, which then also ran `make datasheet`). That run simulates `csa_amp`, `csa_feedback`, `discriminator` and `injector` from their extracted netlists and `trim_dac` from its schematic, with the 5 fF wire estimates on `in` and `out` between the blocks that `analog/channel.spice` keeps until the top level is drawn. Such a row is tagged "extracted core" below. Because one block is still a schematic, signoff itself labels every row "met on the schematic". The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The run ended SIGNOFF PASS, with the stretch row on time walk printed as unmet, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
+The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit 5da3f50 with an empty HOME (12 min 8 s for the whole of CI on eight cores). That run simulates the whole channel from the flat extraction of its drawn top level over the five drawn blocks, and such a row is tagged "extracted channel" below. The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The run ended SIGNOFF PASS, with the stretch row on time walk printed as unmet, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| jitter at 2 fC | ≤ 100 ps | 69.9 | 59.8 | 85.5 | extracted core | met |
-| charge gain at 2 fC | ≥ 50 mV/fC | 92.4 | 79.7 | 105.1 | extracted core | met |
-| CSA phase margin, 50 / 150 fF | ≥ 60° | 80.3 / 78.0 | 81.8 / 79.9 | 78.8 / 76.3 | extracted core | met |
-| baseline shift, 0 to 15 nA | ≤ 5 mV | 0.30 | 0.23 | 0.37 | extracted core | met |
-| return after 2 fC with 15 nA | ≤ 400 ns | 139.2 | 153.3 | 127.8 | extracted core | met |
-| dispersion before trim, 30 samples | ≤ 300 e- rms | 250.1 |  |  | extracted core | met |
-| power | ≤ 40 µW | 37.6 |  |  | extracted core | met |
-| trim step | 120 to 150 e- | 138.5 to 141.1 |  |  | extracted core | met |
-| trim span, each direction | ≥ 900 e- | 1047, 1048 |  |  | extracted core | met |
-| linearity to 10 fC | ≤ 2 % |  | 0.35 |  | extracted core | met |
-| channel with hit and test charge | 2 edges | 2 |  |  | extracted core | met |
-| channel with one 2 fC hit | 1 edge | 1 | 1 | 1 | extracted core | met |
-| channel at 1, 2 and 10 fC (own row) | 1 edge each | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | extracted core | met |
-| no edge after the injector's falling edge at 10 fC (own row) | 0 edges | 0 | 0 | 0 | extracted core | met |
-| leakage loop phase margin, 0 / 15 nA | ≥ 60° | 86.8 / 86.7 | 87.1 / 86.8 | 86.8 / 86.8 | extracted core | met |
-| start-up with 15 nA | ≤ 100 µs | 64.2 | 67.1 | 60.2 | extracted core | met |
-| model agreement, jitter at 2 fC | ≤ 20 % | 6.18 | 8.32 | 7.46 | model against extracted core | met |
-| time walk 1 to 10 fC (stretch) | ≤ 2 ns | 35.2 | 47.2 | 25.1 | model | not met, pending |
-| dispersion after trim, 30 samples (stretch) | ≤ 80 e- rms | 40.3 |  |  | extracted core, codes from the model | met |
+| jitter at 2 fC | ≤ 100 ps | 69.6 | 60.0 | 85.1 | extracted channel | met |
+| charge gain at 2 fC | ≥ 50 mV/fC | 90.2 | 78.0 | 102.0 | extracted channel | met |
+| CSA phase margin, 50 / 150 fF | ≥ 60° | 80.2 / 77.9 | 81.7 / 79.5 | 79.0 / 76.7 | extracted channel | met |
+| baseline shift, 0 to 15 nA | ≤ 5 mV | 0.30 | 0.23 | 0.37 | extracted channel | met |
+| return after 2 fC with 15 nA | ≤ 400 ns | 141.7 | 155.2 | 130.3 | extracted channel | met |
+| dispersion before trim, 30 samples | ≤ 300 e- rms | 241.7 |  |  | extracted channel | met |
+| power | ≤ 40 µW | 38.1 |  |  | extracted channel | met |
+| trim step | 120 to 150 e- | 126.4 to 128.4 |  |  | extracted channel | met |
+| trim span, each direction | ≥ 900 e- | 952, 954 |  |  | extracted channel | met |
+| linearity to 10 fC | ≤ 2 % |  | 0.35 |  | extracted channel | met |
+| channel with hit and test charge | 2 edges | 2 |  |  | extracted channel | met |
+| channel with one 2 fC hit | 1 edge | 1 | 1 | 1 | extracted channel | met |
+| channel at 1, 2 and 10 fC (own row) | 1 edge each | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | extracted channel | met |
+| no edge after the injector's falling edge at 10 fC (own row) | 0 edges | 0 | 0 | 0 | extracted channel | met |
+| leakage loop phase margin, 0 / 15 nA | ≥ 60° | 86.8 / 86.7 | 87.1 / 86.8 | 86.8 / 86.8 | extracted channel | met |
+| start-up with 15 nA | ≤ 100 µs | 64.7 | 67.6 | 60.6 | extracted channel | met |
+| model agreement, jitter at 2 fC | ≤ 20 % | 8.81 | 9.95 | 10.08 | model against extracted channel | met |
+| time walk 1 to 10 fC (stretch) | ≤ 2 ns | 28.5 | 36.7 | 21.1 | model | not met, pending |
+| dispersion after trim, 30 samples (stretch) | ≤ 80 e- rms | 37.8 |  |  | extracted channel, codes from the model | met |
 
-The jitter bench also prints where the noise at `out` comes from. At fast, of 2.43 mV in all (over 28.5 mV/ns), ML gives 1.63 mV, the rest of the Krummenacher network 1.14 mV, the input device 1.09 mV, the 39 CSA load copies 0.70 mV and the cascodes with their bias 0.49 mV. On the schematic (`make corners` at 12612b1) jitter at fast was 83.2 ps, from 2.61 mV over 31.3 mV/ns.
+The jitter bench also prints where the noise at `out` comes from. At fast, of 2.37 mV in all (over 27.8 mV/ns), ML gives 1.58 mV, the rest of the Krummenacher network 1.10 mV, the input device 1.07 mV, the 39 CSA load copies 0.69 mV and the cascodes with their bias 0.48 mV. The devices are grouped by the nets on their terminals, because the flat extraction numbers them.
 
-The rows before the layout, on the schematic, are in `doc/corners.md` (`make corners JOBS=6` at commit 12612b1, with the wire estimates of that time). It also holds the crossing corners (ss at -20 °C and ff at 70 °C, each at 1.62 V, with the passives crossed), which were not run again on the extracted core. There, every row was met but two. The 10 fC linearity at ss, -20 °C, 1.62 V with low passives was 1.13 %, inside the 2 % row but above the 1 % that we aim for, so it is listed in `signoff/pending`. The trim steps follow the charge gain, from 110 to 161 e-, while the specification sets them at typical alone.
+The same rows at the three corners, and at four crossing corners (ss at -20 °C and ff at 70 °C, each at 1.62 or 1.98 V, with the passives crossed), are in `doc/corners.md`, from `make corners JOBS=8` in a clean clone at commit b22efb9 on the drawn channel (52 runs in 14.8 min). Every row holds at the crossings, the stretch row on time walk aside. The 10 fC linearity at ss, -20 °C, 1.62 V with low passives is 0.62 %, under the 1 % that we aim for at the crossings. The trim steps follow the charge gain, from 106 to 153 e- over the crossings, while the specification sets them at typical alone.
 
 ## Model
 
-The noise-and-error model (`azul/model.py`, described in `doc/model.md`) predicts the channel's noise, jitter and edge times from simulations of its blocks alone, at the same corner and on the same extracted netlists. Its jitter at 2 fC reads 6 to 8 % above the transistor estimate, well inside the 20 % of `model_agreement`, and its noise agrees within 3 %. In the same run it gives these figures.
+The noise-and-error model (`azul/model.py`, described in `doc/model.md`) predicts the channel's noise, jitter and edge times from simulations of its blocks alone, at the same corner and on the same extracted netlists. Its jitter at 2 fC reads 9 to 10 % above the transistor estimate, inside the 20 % of `model_agreement`. It takes the top level's wiring on `in` and `out` from the channel's extraction, less what the blocks' own extractions carry (7.4 and 4.4 fF), and counts all of it as capacitance to ground. The 0.3 fF of that wiring between `in` and `out` belongs to Cf, though, and its charge gain reads 4 % above the transistors', against 2 % before the top level was drawn. In the same run it gives these figures.
 
 | Model figure | Typical | Slow | Fast |
 |---|---|---|---|
-| ENC (e- rms) | 136 | 133 | 142 |
-| charge gain (mV/fC) | 94.1 | 80.9 | 108.7 |
-| jitter at 2 fC, estimate (ps) | 74.2 | 64.8 | 91.8 |
-| time walk 1 to 10 fC (ns) | 35.2 | 47.2 | 25.1 |
+| ENC (e- rms) | 137 | 133 | 143 |
+| charge gain (mV/fC) | 93.8 | 80.7 | 108.2 |
+| jitter at 2 fC, estimate (ps) | 75.7 | 66.0 | 93.7 |
+| time walk 1 to 10 fC (ns) | 28.5 | 36.7 | 21.1 |
 | depth below the baseline after 10 fC (mV) | 9.2 | 9.5 | 8.8 |
 | time more than 1 mV low after 10 fC (µs) | 8.7 | 8.6 | 8.7 |
 
-The time walk misses its 2 ns stretch row by far. A 1 fC hit crosses the threshold slowly and leaves the discriminator little overdrive, and the discriminator needs 34 to 49 ns on its own to answer 30 mV of overdrive (its block row), and about 59 ns at typical with the trim DAC on its load, so the edge of a 1 fC hit comes 47.6 ns after the hit at typical and that of a 10 fC hit after 12.4 ns (`make model` in the clean clone of the run above). A constant-fraction or time-over-threshold correction is later work. After a 10 fC hit the output sits about 9 mV low for 8 to 9 µs (the transistor figures are in the datasheet), because the leakage loop's integrating node has to recover, so a second hit at the bottom of that dip needs about 600 e- more to fire.
+The time walk misses its 2 ns stretch row by far. A 1 fC hit crosses the threshold slowly and leaves the discriminator little overdrive, and with the drawn trim DAC on its load the discriminator needs 40 to 59 ns to answer 30 mV of overdrive (its block row), so the edge of a 1 fC hit comes 21 to 37 ns after that of a 10 fC hit. A constant-fraction or time-over-threshold correction is later work. After a 10 fC hit the output sits about 9 mV low for 8 to 9 µs (the transistor figures are in the datasheet), because the leakage loop's integrating node has to recover, so a second hit at the bottom of that dip needs about 600 e- more to fire.
 
 The `trim` bench chooses each mismatch sample's code with the model. It measures the sample's offset at code 8, takes the code that the model's table of the DAC (from the `trim_dac` deck on the nominal blocks) says cancels it, and measures again, in at most three trials. The planted fault `double_feedback_capacitor` draws Cf twice as large in the schematic and the layout alike, and the slow corner's gain then falls below 50 mV/fC. The model bench predicts it from the feedback block alone (44.4 mV/fC at slow against 45.1 mV/fC from the transistors, in a run of the patched tree by `signoff sim`).
 
@@ -72,18 +72,22 @@ What is still open is listed in `signoff/pending`, which the test command prints
 
 ## Layout
 
-`make layout` draws the four core blocks, each from its own Magic script in `layout/` (sharing the helpers in `layout/draw.tcl`), into `build/layout/`. Each block has its own configuration, `signoff/BLOCK.toml`, with the specification's three corners, Magic's and the kit's KLayout DRC, LVS against the block's schematic, extraction, and one row of its own on the block alone. The test command runs all four before the channel. Every figure in this table is from the extracted layout, from the same CI run as above.
+`make layout` draws the five blocks, each from its own Magic script in `layout/` (sharing the helpers in `layout/draw.tcl`), and then the channel's top level, `layout/channel.tcl`, which places the five and wires the nets between them with explicit rectangles, paths and vias. Each drawn cell has its own configuration, `signoff/CELL.toml`, with the specification's three corners, Magic's and the kit's KLayout DRC, LVS against the cell's schematic (for the channel, `analog/channel.spice` over the blocks' subcircuits), extraction, and one row of its own. The test command runs all six before the channel's rows. Every figure in this table is from the extracted layout, in the same CI run as above.
 
-| Block | Area | Wiring | Own row | Typical | Slow | Fast |
+| Cell | Area | Wiring | Own row | Typical | Slow | Fast |
 |---|---|---|---|---|---|---|
-| `csa_amp` | 1829 µm² | 270 fF | open-loop unity-gain frequency, 80 fF on out (MHz) | 509.8 | 539.4 | 463.5 |
+| `csa_amp` | 1829 µm² | 271 fF | open-loop unity-gain frequency, 80 fF on out (MHz) | 504.0 | 533.4 | 458.2 |
 | `csa_feedback` | 2400 µm² | 324 fF | return current after a large hit (nA) | 27.7 | 26.9 | 28.4 |
-| `discriminator` | 1054 µm² | 130 fF | delay at 30 mV of overdrive (ns) | 41.9 | 49.3 | 34.4 |
+| `discriminator` | 1049 µm² | 129 fF | delay at 30 mV of overdrive, the drawn DAC at code 8 on its load (ns) | 50.3 | 59.1 | 40.0 |
 | `injector` | 1211 µm² | 171 fF | test charge at vinj = 0.2 V (fC) | 2.13 | 2.56 | 1.77 |
+| `trim_dac` | 7675 µm² | 1018 fF | worst code off the line through codes 0 and 15 (LSB) | 0.0010 | 0.0018 | 0.0002 |
+| `channel` | 22772 µm² | 2020 fF | edges for a 2 fC hit and a 2 fC test charge | 2 | 2 | 2 |
 
-Matched devices are drawn as common-centroid or interdigitated units with dummies at both ends. That covers the Krummenacher pair (dummy, MA, MB, MB, MA, dummy), the discriminator pair (dummy, A A B B B B A A, dummy) in its own n-well on its common source, and the 39 CSA load copies with their diode in a 4 by 12 array. Cf and Cinj have their bottom plates on the driven side. The layout fault `open_reference_via` (a via left out in `layout/csa_feedback.tcl`) is caught by LVS in `signoff/csa_feedback.toml`.
+The channel's outline is 191.5 by 118.9 µm. The floorplan is set by `in` and `out`. The feedback sits at the bottom left with Cf at its top edge, and the amplifier stands mirrored above it, so that its input lands over Cf's top plate across a 3 µm gap. That gap carries `in` as one metal4 trunk from the channel's left edge, past Cf and the amplifier's input, to Cinj in the injector, which stands turned beside the feedback. The amplifier's `out` leaves by its side at the height of its cascodes, and one metal3 run in the corridor beside the amplifier joins it to the feedback's bottom-plate line below and to the discriminator's input, which faces it across the corridor. The trim DAC stands beside the injector under the discriminator, so that `load_a` and `load_b` climb 24 µm to the load nodes on metal4, side by side and of equal length. `x` joins `xg` over the feedback on metal4, and the trim bits, `ibias_trim`, `inj`, `vinj`, `vbl` and `ibias_disc` leave at the bottom edge, never across `in`, `out` or `x`. vss runs along the bottom edge and vdd along the top, with a vdd spine in the corridor. Beyond what the blocks' own extractions carry, the top level adds 7.4 fF on `in`, whose trunk runs 49 µm from the amplifier's input to the port at the left edge and 30 µm on to Cinj, and 4.4 fF on `out`, against the 5 fF estimates that stood in for it. The DAC's array of 0.5/20 stacks takes a third of the area and sets the channel's height, so the channel holds 7.5 times the 3,025 µm² of a 55 µm pixel, and compaction is later work.
 
-![The four drawn blocks, from the left: csa_amp, csa_feedback, discriminator and injector](doc/layout.png)
+Matched devices are drawn as common-centroid or interdigitated units with dummies at both ends. That covers the Krummenacher pair (dummy, MA, MB, MB, MA, dummy), the discriminator pair (dummy, A A B B B B A A, dummy) in its own n-well on its common source, the 39 CSA load copies with their diode in a 4 by 12 array, and the DAC's 17 reference and 15 unit stacks in one column around its centre. Cf and Cinj have their bottom plates on the driven side, and each bit of the DAC has a cascode that keeps its long sink line off the discriminator's load nodes. The layout fault `open_reference_via` (a via left out in `layout/csa_feedback.tcl`) is caught by LVS in `signoff/csa_feedback.toml`.
+
+![The drawn channel: feedback, amplifier, injector, discriminator and trim DAC](doc/layout.png)
 
 The picture is made from the built layout by `make pictures` (`tools/layout_png.py`).
 
@@ -93,8 +97,8 @@ The sign-off command `signoff` is a tool that this project needs; it is installe
 
 ```
 make typical    # whole channel at typical: a 2 fC hit at 2 us, a 2 fC test charge at 3 us
-make layout     # the four core blocks drawn in Magic, into build/layout
-make test       # the layout, measurement tests, each drawn block's signoff run, then signoff run signoff/azul.toml and signoff/pending
+make layout     # the five blocks and the channel's top level drawn in Magic, into build/layout
+make test       # the layout, measurement tests, each drawn cell's signoff run, then signoff run signoff/azul.toml and signoff/pending
 ```
 
 ```
@@ -103,10 +107,10 @@ make model CORNER=typical   # the block simulations and the model at one corner,
 ```
 
 ```
-make corners JOBS=6   # every bench at the three corners, the 30 mismatch samples and the crossing corners, into doc/corners.md
+make corners JOBS=8   # every bench that a row uses at the three corners, the 30 mismatch samples and the crossing corners, into doc/corners.md
 ```
 
-Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took about 25 minutes with six jobs before the layout. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds short `signoff sim` runs of the response bench, which `signoff run` skips because no row uses it, and of the jitter bench at 1, 5 and 10 fC. `make model` prints the model's parameters, its ENC and noise by group, jitter and edge time against charge, the baseline after 10 fC and the trim search of every sample. Both run outside CI, which keeps under its 30 minutes without them. In the clean clone of the CI run at f71471c, `make model` took 10 min 17 s on eight cores and `make datasheet JOBS=8` 7 min 13 s, and `doc/datasheet.md` is the page that it wrote there. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
+Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took 15 minutes with eight jobs on the drawn channel. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds short `signoff sim` runs of the response bench, which `signoff run` skips because no row uses it, of the jitter bench at 1, 5 and 10 fC, and of the jitter bench on 50, 100 and 150 fF of sensor at every corner. `make model` prints the model's parameters, its ENC and noise by group, jitter and edge time against charge, the baseline after 10 fC and the trim search of every sample. Both run outside CI, which keeps under its 30 minutes without them. In the clean clone of the CI run at 5da3f50, `make datasheet JOBS=4` took 5 min 33 s while a `make corners` run, later stopped, shared the machine, and `doc/datasheet.md` is the page that it wrote there. `make model` was not run on the drawn channel. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
 
 The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2 V) of electron polarity on `in`, and its falling edge takes the charge back slowly, as a few nA over about 2 µs. `inj` must therefore stay low for at least 4 µs before the next test charge.
 
@@ -122,10 +126,10 @@ The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2
 | `benches/model.py`, `benches/trim.py`, `benches/trim.sp` | the `model` and `trim` command benches |
 | `tools/model_report.py` | what `make model` prints |
 | `doc/model.md` | the model's equations and how well it agrees |
-| `signoff/` | the channel's configuration, one configuration for each drawn block, their corners, the locked limits (an exact copy) and the pending list |
+| `signoff/` | the channel's configuration, one configuration for each drawn cell, their corners, the locked limits (an exact copy) and the pending list |
 | `tools/make_trim_dac.py` | writes `analog/trim_dac.spice`, whose devices are repeated cells |
 | `tools/make_corners.py`, `corners/crossings.toml` | `make corners` and its crossing corners, which write `doc/corners.md` |
-| `layout/` | one Magic script per drawn block, and `draw.tcl`, the helpers they share |
+| `layout/` | one Magic script per drawn block, `channel.tcl` for the top level, and `draw.tcl`, the helpers they share |
 | `tools/layout_png.py` | `make pictures`, which draws `doc/layout.png` from the built layout |
 | `tools/datasheet.py` | `make datasheet`, which writes `doc/datasheet.md` and its plots from finished runs |
 | `tests/faults/` | planted faults, each a patch applied to a copy |
