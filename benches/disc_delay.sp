@@ -1,6 +1,5 @@
 * azul-tock discriminator delay from a step on out at 30 mV of overdrive
 .include defaults.spice
-.include ../analog/trim_dac.spice
 .param vbase=0.4 vthreshold=0.03 overdrive=30m tstep=2u
 
 Vdd vdd 0 {vdd}

@@ -112,11 +112,10 @@ lassign $chan::block(discriminator,bbox) d1 - - -
 lassign $chan::block(discriminator,out) - o1 - o2
 lassign [chan::at csa_amp out] - y_exit
 chan::place discriminator 0 [expr {$right_x + $disc_shift - $d1}] [expr {$y_exit - ($o1 + $o2) / 2.0}]
-lassign [chan::bbox discriminator] disc_left - disc_right disc_top
+lassign [chan::bbox discriminator] disc_left disc_bottom disc_right -
 
 # The trim DAC stands beside the injector with its outputs at its top left,
 # just under the discriminator's load nodes, and sets the channel's bottom.
-lassign [chan::bbox discriminator] - disc_bottom - -
 lassign $chan::block(trim_dac,bbox) t1 - - t4
 chan::place trim_dac 0 [expr {$inj_right + 2.6 - $t1}] [expr {$disc_bottom - 1.2 - $t4}]
 lassign [chan::bbox trim_dac] dac_left dac_bottom dac_right dac_top
@@ -137,11 +136,6 @@ proc chan::stack {x y low high} {
     }
 }
 
-# a port at the channel's edge: LAYER over the rectangle, labelled NAME
-proc chan::port {name layer x1 y1 x2 y2} {
-    draw::pin $name $layer $x1 $y1 $x2 $y2
-}
-
 # channel edges
 set left [expr {$amp_left - 1.6}]
 set top [expr {$amp_top + 5.5}]
@@ -151,7 +145,6 @@ set right [expr {max($dac_right, $disc_right + 2.5) + 1.5}]
 set y_in [expr {$fb_top + 1.55}]
 set y_vinj [expr {$fb_top + 0.35}]
 set y_inj [expr {$fb_top + 1.15}]
-set y_vdd_gap [expr {$fb_top + 0.55}]
 set y_low [expr {$amp_bottom - 0.5}]
 
 # ---------------------------------------------------------------------------
@@ -164,7 +157,7 @@ draw::vwire m2 $x_in $y_in [lindex [chan::pin csa_amp in] 3] 0.3
 chan::stack $x_in $y_in 2 4
 draw::path m4 0.4 $left $y_in $x_cinj $y_in $x_cinj [expr {$fb_top - 0.05}]
 draw::vwire m4 $x_in [expr {$fb_top - 0.7}] $y_in 0.4
-chan::port in m4 $left [expr {$y_in - 0.2}] [expr {$left + 0.5}] [expr {$y_in + 0.2}]
+draw::pin in m4 $left [expr {$y_in - 0.2}] [expr {$left + 0.5}] [expr {$y_in + 0.2}]
 
 # ---------------------------------------------------------------------------
 # out: from the feedback's bottom plate line up beside the amplifier to its
@@ -198,7 +191,7 @@ set x_vbl [expr {$right_x - 0.5}]
 lassign [chan::at csa_feedback vbl] xv yv
 chan::stack $xv $yv 2 4
 draw::path m4 0.4 $xv $yv $x_vbl $yv $x_vbl $bottom
-chan::port vbl m4 [expr {$x_vbl - 0.2}] $bottom [expr {$x_vbl + 0.2}] [expr {$bottom + 0.5}]
+draw::pin vbl m4 [expr {$x_vbl - 0.2}] $bottom [expr {$x_vbl + 0.2}] [expr {$bottom + 0.5}]
 
 # ibias_krum to the left edge, with the injector's copy round the bottom
 set x_krum [expr {$right_x - 1.0}]
@@ -208,19 +201,19 @@ lassign [chan::at csa_feedback ibias_krum] xk yk
 lassign [chan::at injector ibias_krum] xik yik
 draw::path m2 0.3 $left $yk $xk $yk
 draw::path m2 0.3 $xik $yik $x_krum $yik $x_krum $y_krum $x_krum_left $y_krum $x_krum_left $yk
-chan::port ibias_krum m2 $left [expr {$yk - 0.15}] [expr {$left + 0.5}] [expr {$yk + 0.15}]
+draw::pin ibias_krum m2 $left [expr {$yk - 0.15}] [expr {$left + 0.5}] [expr {$yk + 0.15}]
 
 # ibias_csa along the top of the gap to the left edge
 lassign [chan::at csa_amp ibias_csa] xb -
 draw::path m2 0.3 $xb [lindex [chan::pin csa_amp ibias_csa] 3] $xb $y_low $left $y_low
-chan::port ibias_csa m2 $left [expr {$y_low - 0.15}] [expr {$left + 0.5}] [expr {$y_low + 0.15}]
+draw::pin ibias_csa m2 $left [expr {$y_low - 0.15}] [expr {$left + 0.5}] [expr {$y_low + 0.15}]
 
 # ibias_disc along the top of the gap and down beside the injector
 lassign [chan::at discriminator ibias_disc] xb -
 set y_disc [expr {$amp_bottom - 0.6}]
 set x_disc [expr {$inj_right + 1.15}]
 draw::path m3 0.3 $xb [lindex [chan::pin discriminator ibias_disc] 3] $xb $y_disc $x_disc $y_disc $x_disc $bottom
-chan::port ibias_disc m3 [expr {$x_disc - 0.15}] $bottom [expr {$x_disc + 0.15}] [expr {$bottom + 0.5}]
+draw::pin ibias_disc m3 [expr {$x_disc - 0.15}] $bottom [expr {$x_disc + 0.15}] [expr {$bottom + 0.5}]
 
 # ---------------------------------------------------------------------------
 # discriminator ports
@@ -228,12 +221,12 @@ chan::port ibias_disc m3 [expr {$x_disc - 0.15}] $bottom [expr {$x_disc + 0.15}]
 lassign [chan::at discriminator vth] xt yt
 set x_vth [expr {$disc_left - 1.2}]
 draw::path m2 0.3 $xt $yt $x_vth $yt $x_vth $top
-chan::port vth m2 [expr {$x_vth - 0.15}] [expr {$top - 0.5}] [expr {$x_vth + 0.15}] $top
+draw::pin vth m2 [expr {$x_vth - 0.15}] [expr {$top - 0.5}] [expr {$x_vth + 0.15}] $top
 
 lassign [chan::at discriminator hit] xh yh
 set x_hit [expr {$disc_right + 1.0}]
 draw::path m3 0.3 $xh $yh $x_hit $yh $x_hit $top
-chan::port hit m3 [expr {$x_hit - 0.15}] [expr {$top - 0.5}] [expr {$x_hit + 0.15}] $top
+draw::pin hit m3 [expr {$x_hit - 0.15}] [expr {$top - 0.5}] [expr {$x_hit + 0.15}] $top
 
 # ---------------------------------------------------------------------------
 # injector ports, up out of its pins, along the gap and down beside it
@@ -244,7 +237,7 @@ foreach {name y xdown} [list vinj $y_vinj [expr {$inj_right + 0.7}] inj $y_inj [
     draw::rect m1 $x1 $y1 $x2 [expr {$y + 0.2}]
     draw::via via1 $x $y
     draw::path m2 0.3 $x $y $xdown $y $xdown $bottom
-    chan::port $name m2 [expr {$xdown - 0.15}] $bottom [expr {$xdown + 0.15}] [expr {$bottom + 0.5}]
+    draw::pin $name m2 [expr {$xdown - 0.15}] $bottom [expr {$xdown + 0.15}] [expr {$bottom + 0.5}]
 }
 
 # ---------------------------------------------------------------------------
@@ -270,12 +263,13 @@ draw::path m4 0.4 $xb $y_pin $xb [expr {$ydb + $jog}] [expr {$xb - 1.0}] [expr {
 foreach name {trim0 trim1 trim2 trim3 ibias_trim} {
     lassign [chan::at trim_dac $name] x -
     draw::vwire m2 $x $bottom [lindex [chan::pin trim_dac $name] 3] 0.3
-    chan::port $name m2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]
+    draw::pin $name m2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]
 }
 
 # ---------------------------------------------------------------------------
 # supplies: vss along the bottom edge, vdd along the top, with a vdd spine in
-# the corridor for the feedback and one down the right edge for the gap
+# the corridor for the feedback and one right of the discriminator down to
+# the DAC's top rail, which also feeds the injector
 
 set vss_lo [expr {$bottom + 2.6}]
 set vss_hi [expr {$bottom + 4.0}]
@@ -283,8 +277,8 @@ set vdd_lo [expr {$top - 2.2}]
 set vdd_hi [expr {$top - 0.8}]
 draw::rect m1 $left $vss_lo $right $vss_hi
 draw::rect m1 $left $vdd_lo $right $vdd_hi
-chan::port vss m1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
-chan::port vdd m1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
+draw::pin vss m1 $left $vss_lo [expr {$left + 1.0}] $vss_hi
+draw::pin vdd m1 $left $vdd_lo [expr {$left + 1.0}] $vdd_hi
 
 # vss
 lassign [chan::at csa_feedback vss] x -
@@ -307,9 +301,9 @@ draw::vwire m1 $x [expr {$amp_top - 0.3}] $vdd_hi 0.8
 lassign [chan::at discriminator vdd] x y
 draw::vwire m1 $x $y $vdd_hi 0.8
 set x_spine [expr {$right_x - 1.7}]
-draw::vwire m1 $x_spine 33.6 $vdd_hi 0.8
-# the feedback's vdd line along the right of its PMOS devices
-draw::hwire m1 45.7 $x_spine 34.0 0.5
+lassign [chan::at csa_feedback vdd] x y
+draw::vwire m1 $x_spine [expr {$y - 0.4}] $vdd_hi 0.8
+draw::hwire m1 $x $x_spine $y 0.5
 
 lassign [chan::at trim_dac vdd] - y_dac_vdd
 set x_vdd_right [expr {$disc_right + 2.0}]

@@ -291,6 +291,7 @@ draw::hwire m1 0 [expr {$x1 + 0.115}] $vss_y 0.5
 draw::pin vss m1 0 [expr {$vss_y - 0.25}] 1.0 [expr {$vss_y + 0.25}]
 draw::vwire m1 $pfet_left $pfet_bottom [expr {$pair_y + 1.0}] 0.23
 draw::vwire m1 $pfet_right $pfet_bottom [expr {$pair_y + 1.0}] 0.23
-draw::pin vdd m1 [expr {$pfet_left - 0.115}] $pfet_bottom [expr {$pfet_left + 0.115}] [expr {$pfet_bottom + 1.0}]
+# vdd's port at the top of the right line, where the channel's strap lands
+draw::pin vdd m1 [expr {$pfet_right - 0.115}] $pair_y [expr {$pfet_right + 0.115}] [expr {$pair_y + 1.0}]
 
 draw::finish csa_feedback
