@@ -23,7 +23,7 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY13
 
 ## Results
 
-The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit 5da3f50 with an empty HOME (12 min 8 s for the whole of CI on eight cores). That run simulates the whole channel from the flat extraction of its drawn top level over the five drawn blocks, and such a row is tagged "extracted channel" below. The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The run ended SIGNOFF PASS, with the stretch row on time walk printed as unmet, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
+The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit 5da3f50 with an empty HOME (12 min 8 s for the whole of CI on eight cores). That run simulates the whole channel from the flat extraction of its drawn top level over the five drawn blocks, and such a row is tagged "extracted channel" below. The last `.ci/run`, in a clean clone at commit 29456d9 after the feedback's vdd strap moved, ended the same way in 13 min 59 s, and every row's figure there is within 0.1 % of the table (jitter at fast 85.15 ps, channel wiring 2020.6 fF). The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The run ended SIGNOFF PASS, with the stretch row on time walk printed as unmet, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
