@@ -10,7 +10,7 @@ Xinput drain_input in vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=
 Xcasn out vcn drain_input vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 16 um keeps its drain small on out and still saturates at 0.1 V
 Xcasp out vcp drain_load vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* load, 39 copies of the bias diode, about 17 uA at typical
+* load, 38 copies mirrored from a diode of two units in series
 * Copies, not one wide device, because a 1 um pfet carries three times the
 * current per micron of a 24 um one at the same gate voltage.
 Xload_1 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,8 +37,9 @@ Xload_21 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 Xload_22 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload_23 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload_24 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_25 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference, 0.5 uA from the pin
+* reference, 0.2 uA from the pin
 * Two 2/4 units each, the unit of Xref_vcp, so that the three references are
 * drawn around one centroid. The kit's models bin on finger width, and one
 * 4/4 device carries about 13 % more than two 2/4 units at the same gate
@@ -47,22 +48,11 @@ Xref_1 ibias_csa ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.
 Xref_2 ibias_csa ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xref_load_1 vbp_raw ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xref_load_2 vbp_raw ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_diode vbp_raw vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_25 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_26 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_27 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_28 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_29 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_30 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_31 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_32 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_33 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_34 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_35 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_36 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_37 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_38 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_39 drain_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The diode is two load units in series, so each copy carries about twice
+* the diode's 0.2 uA and the mirror stays within the array.
+Xload_diode_1 diode_upper vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_diode_2 diode_lower vbp_raw diode_upper vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_diode_3 vbp_raw vbp_raw diode_lower vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load bias filter
 * The 39:1 mirror multiplies the noise of the reference, so the gate of the
@@ -71,15 +61,18 @@ Xfilter_ra vbp_raw vdd filter_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.14
 Xfilter_rb filter_mid vdd vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xfilter_c vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* vcp, 0.25 uA
-* |VGS| about 0.2 V above the PMOS cascode's, so the load keeps 0.15 to 0.22 V
+* vcp, 0.1 uA
+* A load copy at the gate of the load, then a long diode in place of the
+* PMOS cascode, so vcp follows the load's saturation voltage.
 Xref_vcp vcp_raw ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvcp_diode vcp_raw vcp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreplica_load replica_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreplica_casp_1 replica_mid vcp_raw replica_drain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xreplica_casp_2 vcp_raw vcp_raw replica_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vcn, 0.25 uA
+* vcn, 0.08 uA
 * VGS 0.2 V above the NMOS cascode's over corners, which is the input drain
-Xsrc_vcn vcn_raw vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsrc_vcn vcn_raw vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cascode bias filters
 * The short input device leaves the NMOS cascode's gate noise only ro1

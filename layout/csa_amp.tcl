@@ -95,22 +95,24 @@ draw::device $pfet Xcasp $xs $yt w 8 l 0.5 nf 2 guard 1 grc 0
 lassign [draw::bbox Xcasp] - - xa -
 
 # load array, 4 rows of 12 unit cells
-# The diode takes one of the four middle cells and the 39 copies fill the
-# rest, with a dummy at both ends of every row, so all units see the same
-# neighbours and the copies' centroid falls within half a cell of the diode.
+# The diode's three units sit in series in the middle of the second row and
+# the 25 copies around them. Two dummies close every row, and the four cells
+# above and below the diode are dummies too, so the outline is unchanged.
 set rows 4
 set cols 12
 set wc 2.43
 set hc 2.66
-set diode_at {1 6}
+set diode_row 1
+set diode_cols {5 6 7}
+set spare {{0 5} {0 6} {3 5} {3 6}}
 set copy 0
 set dummies 0
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
-        if {$c == 0 || $c == $cols - 1} {
+        if {$c <= 1 || $c >= $cols - 2 || [list $r $c] in $spare} {
             set name Xload_dummy_[incr dummies]
-        } elseif {[list $r $c] eq $diode_at} {
-            set name Xload_diode
+        } elseif {$r == $diode_row && $c in $diode_cols} {
+            set name Xload_diode_[expr {[lsearch $diode_cols $c] + 1}]
         } else {
             set name Xload_[incr copy]
         }
@@ -141,13 +143,19 @@ lassign [draw::bbox Xfilter_ra] - - - yra_top
 draw::device $pfet Xfilter_c $xa_right $yt w 10 l 10 nf 1 guard 1 glc 0
 lassign [draw::bbox Xfilter_c] - - xfc_right ycap_top
 
-# vcp diode
-draw::device $pfet Xvcp_diode $xfc_right $yt w 0.42 l 5.3 nf 1 guard 1 glc 0
-lassign [draw::bbox Xvcp_diode] - - xright yvd_top
+# vcp replica, a load unit under the two long cascode units
+draw::device $pfet Xreplica_load $xfc_right $yt w 1 l 1 nf 1 guard 1 glc 0
+lassign [draw::bbox Xreplica_load] - - - y
+draw::device $pfet Xreplica_casp_1 $xfc_right $y w 0.42 l 14 nf 1 guard 1 glc 0 gbc 0
+lassign [draw::bbox Xreplica_casp_1] - - - y
+draw::device $pfet Xreplica_casp_2 $xfc_right $y w 0.42 l 14 nf 1 guard 1 glc 0 gbc 0
+lassign [draw::bbox Xreplica_casp_2] - - xright yvd_top
 
 # vcn source and diode
-draw::device $pfet Xsrc_vcn $xfc_right $yvd_top w 1 l 2 nf 1 guard 1 glc 0 gbc 0
-draw::device $nfet Xvcn_diode [expr {$xr + 24.4}] $yref_top w 0.42 l 6 nf 1 guard 1 gbc 0
+draw::device $pfet Xsrc_vcn $xfc_right $yvd_top w 1 l 6 nf 1 guard 1 glc 0 gbc 0
+draw::device $nfet Xvcn_diode [expr {$xr + 24.4}] $yref_top w 0.42 l 18 nf 1 guard 1 gbc 0
+lassign [draw::bbox Xsrc_vcn] - - - ysrc_top
+if {$ysrc_top > $ycap_top} { error "the vcp replica column is taller than the load capacitor" }
 
 # cascode bias filters, each capacitor beside its cascode
 draw::device $nfet Xfilter_vcn $xr $yra_top w 0.5 l 20 nf 1 guard 1
@@ -265,15 +273,26 @@ for {set r 0} {$r < $rows} {incr r} {
             tap_col $name 0 $yv($r)
             tap_col $name 1 $yv($r)
             dummy_tie $name
-        } elseif {$name eq "Xload_diode"} {
+        } elseif {$name eq "Xload_diode_1"} {
             tap_col $name 0 $yv($r)
+        } elseif {$name eq "Xload_diode_3"} {
             diode $name 1
+        } elseif {[string match Xload_diode_* $name]} {
         } else {
             tap_col $name 0 $yv($r)
             tap_col $name 1 $yl($r)
         }
     }
 }
+
+# diode units in series, their gates along the top pads
+foreach {upper lower} {Xload_diode_1 Xload_diode_2 Xload_diode_2 Xload_diode_3} {
+    draw::hwire m1 [expr {[draw::sd $upper 1] - 0.115}] [expr {[draw::sd $lower 0] + 0.115}] [col_y $upper] 0.23
+}
+set first [lindex [draw::gate Xload_diode_1 top] 0]
+set last [lindex [draw::gate Xload_diode_3 top] 0]
+draw::rect m1 [expr {[lindex $first 0] - 0.06}] [expr {[lindex $first 1] - 0.03}] \
+    [expr {[lindex $last 2] + 0.06}] [expr {[lindex $last 3] + 0.03}]
 
 # trunks over the end dummies
 set xdl_right [expr {$xa_right - 0.5}]
@@ -393,7 +412,7 @@ draw::path m3 0.38 $t_vbp_raw $track_vbp_raw $t_vbp_raw $yd_row
 tap_col Xfilter_ra 1 $yra
 draw::hwire m2 [draw::sd Xfilter_ra 1] $t_vbp_raw $yra 0.3
 draw::via via2 $t_vbp_raw $yra
-set xdiode_pad [expr {([lindex [draw::gate Xload_diode top] 0 0] + [lindex [draw::gate Xload_diode top] 0 2]) / 2.0}]
+set xdiode_pad [expr {([lindex [draw::gate Xload_diode_2 top] 0 0] + [lindex [draw::gate Xload_diode_2 top] 0 2]) / 2.0}]
 stack $xdiode_pad $yd_row 1 3
 draw::path m3 0.38 $xdiode_pad $yd_row $t_vbp_raw $yd_row
 draw::via via3 $t_vbp_raw $yd_row
@@ -413,10 +432,14 @@ tap_col Xfilter_vcp 1 $yvcp_f
 draw::hwire m2 [draw::sd Xfilter_vcp 1] $t_vcp_raw $yvcp_f 0.3
 draw::via via2 $t_vcp_raw $yvcp_f
 draw::path m3 0.38 $t_vcp_raw $track_vcp_raw $t_vcp_raw $yg2
-diode Xvcp_diode 1
-set pad [lindex [draw::gate Xvcp_diode bot] 0]
-set xvd [expr {[lindex $pad 0] + 0.9}]
+diode Xreplica_casp_2 1
+set pad [lindex [draw::gate Xreplica_casp_2 bot] 0]
+set xsd [draw::sd Xsrc_vcn 1]
+set xsv [expr {([lindex [draw::gate Xsrc_vcn top] 0 0] + [lindex [draw::gate Xsrc_vcn top] 0 2]) / 2.0}]
+set xvd [expr {($xsv + $xsd) / 2.0}]
 set yvd [expr {[lindex $pad 1] + 0.085}]
+set below [lindex [draw::gate Xreplica_casp_1 top] 0]
+draw::rect m1 [expr {$xvd - 0.2}] [expr {[lindex $below 1] + 0.05}] [expr {$xvd + 0.2}] [expr {[lindex $pad 3] - 0.05}]
 draw::path m3 0.38 $t_vcp_raw $yg2 $xvd $yg2
 draw::path m3 0.38 $xvd $yg2 $xvd $yvd
 stack $xvd $yvd 1 3
@@ -491,7 +514,27 @@ foreach j {0 1} {
 # small bias sources onto their rings
 # They carry 0.25 uA at most, so the tap rings serve as their supply.
 col_to_ring Xvcn_diode 0 l
-col_to_ring Xvcp_diode 0 l
+col_to_ring Xreplica_load 0 l
+
+# replica stack, drain to source
+foreach {upper lower} {Xreplica_load Xreplica_casp_1 Xreplica_casp_1 Xreplica_casp_2} {
+    set x1 [draw::sd $upper 1]
+    set x2 [draw::sd $lower 0]
+    set y1 [col_y $upper]
+    set y2 [col_y $lower]
+    tap_col $upper 1 $y1
+    tap_col $lower 0 $y2
+    draw::path m2 0.3 $x1 $y1 $x1 $y2 $x2 $y2
+}
+
+# replica load gate onto vbp
+set pad [lindex [draw::gate Xreplica_load bot] 0]
+set xrp [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
+set yrp [expr {[lindex $pad 1] + 0.085}]
+draw::path m4 0.38 $xfc_pad $yvbp $xrp $yvbp
+if {abs($yrp - $yvbp) > 0.01} { draw::path m4 0.38 $xrp $yvbp $xrp $yrp }
+stack $xrp $yrp 1 4
+draw::rect m3 [expr {$xrp - 0.3}] [expr {$yrp - 0.25}] [expr {$xrp + 0.3}] [expr {$yrp + 0.25}]
 col_to_ring Xsrc_vcn 0 l
 
 # load bias capacitor plates onto vdd
