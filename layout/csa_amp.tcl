@@ -95,16 +95,18 @@ draw::device $pfet Xcasp $xs $yt w 8 l 0.5 nf 2 guard 1 grc 0
 lassign [draw::bbox Xcasp] - - xa -
 
 # load array, 4 rows of 12 unit cells
-# The diode's three units sit in series in the middle of the second row and
-# the 25 copies around them. Two dummies close every row, and the four cells
-# above and below the diode are dummies too, so the outline is unchanged.
+# The diode's three units sit in series in the middle of the second row, the
+# 25 copies around them and the two units of the half copy in series below
+# the diode. Two dummies close every row, and two more fill the top row.
 set rows 4
 set cols 12
 set wc 2.43
 set hc 2.66
 set diode_row 1
 set diode_cols {5 6 7}
-set spare {{0 5} {0 6} {3 5} {3 6}}
+set half_row 0
+set half_cols {5 6}
+set spare {{3 5} {3 6}}
 set copy 0
 set dummies 0
 for {set r 0} {$r < $rows} {incr r} {
@@ -113,6 +115,8 @@ for {set r 0} {$r < $rows} {incr r} {
             set name Xload_dummy_[incr dummies]
         } elseif {$r == $diode_row && $c in $diode_cols} {
             set name Xload_diode_[expr {[lsearch $diode_cols $c] + 1}]
+        } elseif {$r == $half_row && $c in $half_cols} {
+            set name Xload_half_[expr {[lsearch $half_cols $c] + 1}]
         } else {
             set name Xload_[incr copy]
         }
@@ -152,8 +156,8 @@ draw::device $pfet Xreplica_casp_2 $xfc_right $y w 0.42 l 14 nf 1 guard 1 glc 0 
 lassign [draw::bbox Xreplica_casp_2] - - xright yvd_top
 
 # vcn source and diode
-draw::device $pfet Xsrc_vcn $xfc_right $yvd_top w 1 l 6 nf 1 guard 1 glc 0 gbc 0
-draw::device $nfet Xvcn_diode [expr {$xr + 24.4}] $yref_top w 0.42 l 18 nf 1 guard 1 gbc 0
+draw::device $pfet Xsrc_vcn $xfc_right $yvd_top w 1 l 5 nf 1 guard 1 glc 0 gbc 0
+draw::device $nfet Xvcn_diode [expr {$xr + 24.4}] $yref_top w 0.42 l 20 nf 1 guard 1 gbc 0
 lassign [draw::bbox Xsrc_vcn] - - - ysrc_top
 if {$ysrc_top > $ycap_top} { error "the vcp replica column is taller than the load capacitor" }
 
@@ -273,20 +277,21 @@ for {set r 0} {$r < $rows} {incr r} {
             tap_col $name 0 $yv($r)
             tap_col $name 1 $yv($r)
             dummy_tie $name
-        } elseif {$name eq "Xload_diode_1"} {
+        } elseif {$name in {Xload_diode_1 Xload_half_1}} {
             tap_col $name 0 $yv($r)
+        } elseif {$name eq "Xload_half_2"} {
+            tap_col $name 1 $yl($r)
         } elseif {$name eq "Xload_diode_3"} {
             diode $name 1
-        } elseif {[string match Xload_diode_* $name]} {
-        } else {
+        } elseif {$name ne "Xload_diode_2"} {
             tap_col $name 0 $yv($r)
             tap_col $name 1 $yl($r)
         }
     }
 }
 
-# diode units in series, their gates along the top pads
-foreach {upper lower} {Xload_diode_1 Xload_diode_2 Xload_diode_2 Xload_diode_3} {
+# diode and half copy units in series, the diode's gates along the top pads
+foreach {upper lower} {Xload_diode_1 Xload_diode_2 Xload_diode_2 Xload_diode_3 Xload_half_1 Xload_half_2} {
     draw::hwire m1 [expr {[draw::sd $upper 1] - 0.115}] [expr {[draw::sd $lower 0] + 0.115}] [col_y $upper] 0.23
 }
 set first [lindex [draw::gate Xload_diode_1 top] 0]
@@ -316,7 +321,7 @@ for {set r 0} {$r < $rows} {incr r} {
     set run {}
     for {set c 1} {$c < $cols} {incr c} {
         set name $cell($r,$c)
-        if {[string match Xload_\[0-9\]* $name]} {
+        if {[string match Xload_\[0-9\]* $name] || [string match Xload_half_* $name]} {
             lappend run $name
             continue
         }
