@@ -437,6 +437,7 @@ tap_col Xfilter_vcp 1 $yvcp_f
 draw::hwire m2 [draw::sd Xfilter_vcp 1] $t_vcp_raw $yvcp_f 0.3
 draw::via via2 $t_vcp_raw $yvcp_f
 draw::path m3 0.38 $t_vcp_raw $track_vcp_raw $t_vcp_raw $yg2
+# vcp_raw climbs between the vcn source's gate and drain lines, which use m3 too
 diode Xreplica_casp_2 1
 set pad [lindex [draw::gate Xreplica_casp_2 bot] 0]
 set xsd [draw::sd Xsrc_vcn 1]
@@ -517,7 +518,7 @@ foreach j {0 1} {
 }
 
 # small bias sources onto their rings
-# They carry 0.25 uA at most, so the tap rings serve as their supply.
+# They carry 0.1 uA at most, so the tap rings serve as their supply.
 col_to_ring Xvcn_diode 0 l
 col_to_ring Xreplica_load 0 l
 
