@@ -2,9 +2,9 @@
 .include defaults.spice
 .include channel_top.spice
 
-* probe copy of one load unit: gate on vbp, drain held at drain_load
+* probe copy of one load unit on vbp, its drain held at drain_load
 * The extracted channel numbers its devices, so the operating point is read
-* from this copy, which sees exactly the load's terminal voltages.
+* from this copy, which sees the same terminal voltages as the load.
 Xprobe probe_drain xchannel.xamp_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Eprobe probe_drain 0 xchannel.xamp_drain_load 0 1
 
