@@ -71,18 +71,20 @@ Xfilter_c vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 * vcp, 0.1 uA
 * A load unit on vbp and two long units in place of the PMOS cascode, in the
 * wide-swing manner. The long units run at a higher current density than the
-* cascode, so vcp sits one V_DSAT and 60 to 110 mV below the load's drain,
-* and that margin grows with the load's V_DSAT from slow to fast.
+* cascode, so the load keeps 60 to 110 mV above its V_DSAT, the least at
+* slow, where out needs the headroom for 10 fC.
 Xref_vcp vcp_raw ibias_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreplica_load replica_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreplica_casp_1 replica_mid vcp_raw replica_drain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xreplica_casp_2 vcp_raw vcp_raw replica_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vcn, 0.1 uA
-* The vcn diode keeps the input device's V_DS near 0.16 V. At 0.13 V the
-* NMOS cascode's noise and the slope cost 3 % of jitter at fast.
+* The vcn diode keeps the input device's V_DS near 0.15 V. At 0.13 V the
+* NMOS cascode's noise and the slope cost 2 % of jitter at fast. Its length
+* stays at 19 um, because at 20 um ngspice fails the start-up transient at
+* slow on its first timepoint.
 Xsrc_vcn vcn_raw vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvcn_diode vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cascode bias filters
 * The short input device leaves the NMOS cascode's gate noise only ro1

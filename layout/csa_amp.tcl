@@ -157,7 +157,7 @@ lassign [draw::bbox Xreplica_casp_2] - - xright yvd_top
 
 # vcn source and diode
 draw::device $pfet Xsrc_vcn $xfc_right $yvd_top w 1 l 5 nf 1 guard 1 glc 0 gbc 0
-draw::device $nfet Xvcn_diode [expr {$xr + 24.4}] $yref_top w 0.42 l 20 nf 1 guard 1 gbc 0
+draw::device $nfet Xvcn_diode [expr {$xr + 24.4}] $yref_top w 0.42 l 19 nf 1 guard 1 gbc 0
 lassign [draw::bbox Xsrc_vcn] - - - ysrc_top
 if {$ysrc_top > $ycap_top} { error "the vcp replica column is taller than the load capacitor" }
 
