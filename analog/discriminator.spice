@@ -3,22 +3,32 @@
 .subckt discriminator out vth hit load_a load_b ibias_disc vdd vss
 
 * bias
-* long diode for a quiet 0.5 uA reference
-Xrefdiode ibias_disc ibias_disc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.55 of the diode's width, so the p-side reference and each tail unit
-* carry about 0.25 uA at typical and 0.23 uA at slow
-Xrefsink pgate ibias_disc vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=4 ad=0.319 as=0.319 pd=2.78 ps=2.78
-* unit in weak inversion
-Xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrefdiode ibias_disc ibias_disc vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=4 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+* The sink is drawn longer than its diode so that the tail keeps the spread
+* over the corners that it had with 0.5 uA on the pin (about 69 nA here).
+Xrefsink pgate ibias_disc vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* two unit fingers in series, a quarter of a tail unit's W/L
+Xpupper pstack pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpdiode pgate pgate pstack vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* off dummy finger between the diode's drain and the next tail unit
+Xpdummy pgate vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tail, six units, 1.47 uA at typical
+* tail, six 10/2 units as their twelve 5 um fingers, 1.46 uA at typical
+* The fingers are written one by one as drawn, because a 10 um device falls in
+* another model bin than the diode's 5 um fingers and gives 14% less tail.
 * At ss, -20 C and 1.62 V the tail is left with about 0.11 V, so the units stay in weak inversion where that still saturates them.
-Xtail1 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xtail2 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xtail3 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xtail4 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xtail5 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xtail6 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtail1 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail2 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail3 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail4 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail5 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail6 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail7 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail8 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail9 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail10 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail11 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail12 common pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair
 * 15 um2 per side, about 2.1 mV of offset, wide and short for weak inversion:
@@ -40,7 +50,7 @@ Xmirror load_b load_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8.35 ad=0.145 as=0
 * second stage
 * W/L of 2 trips near 0.66 V, well below load_a, to shorten the swing on load_b. This costs about -0.9 mV of systematic offset.
 Xgain stage2 load_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one unit's W/L at half the length, about 0.5 uA on a light node
+* one unit's W/L at half the length, about 0.39 uA on a light node once fired
 Xload stage2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * load_b clamps

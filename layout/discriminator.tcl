@@ -76,8 +76,8 @@ draw::rect m1 [expr {[draw::sd Xmirror 1] - 0.115}] $sy1 [expr {[draw::sd Xdiode
 set by [expr {$mtop + 0.6}]
 draw::device $nlvt Xfloor 14.0 $by w 2 l 0.5 nf 1 guard 1
 draw::device $nfet Xgain 16.43 $by w 1 l 0.5 nf 1 guard 1
-draw::device $nfet Xrefdiode 21.0 $by w 2 l 4 nf 1 guard 1
-draw::device $nfet Xrefsink 26.93 $by w 1.1 l 4 nf 1 guard 1
+draw::device $nfet Xrefdiode 21.0 $by w 2.45 l 4 nf 1 guard 1
+draw::device $nfet Xrefsink 26.93 $by w 1.1 l 5 nf 1 guard 1
 draw::device $nfet Xinvn 39.43 $by w 0.42 l 0.15 nf 1 guard 1
 foreach name {Xfloor Xrefdiode Xrefsink Xgain Xinvn} {
     lassign [draw::bbox $name] x1 y1 x2 y2
@@ -188,45 +188,65 @@ draw::via via1 $sinkx $floory
 draw::hwire m2 $refgatex $sinkx $floory 0.3
 
 # tail row
-# Each 10/2 unit is two 5 um fingers on a shared drain. Xpdiode sits in the
-# middle of the six tail units (T T T D T T T), with a vdd dummy at each end.
-# Xload has half the length, so it takes its own cell at the end of the row.
+# Each 10/2 unit is two 5 um fingers on a shared drain. The p-side diode is
+# two fingers in series (Xpupper, Xpdiode) in the middle of the six tail
+# units, followed by an off finger (Xpdummy) that brings the row back to vdd:
+# T T T U D X T T T, with a vdd dummy at each end. Xload has half the length,
+# so it takes its own cell at the end of the row.
 set ty 14.3
-draw::device $pfet tail 0 $ty w 5 l 2 nf 16 guard 1
-draw::device $pfet Xload 37.78 $ty w 5 l 1 nf 1 guard 1
-draw::device $pfet Xinvp 40.71 $ty w 0.84 l 0.15 nf 1 guard 1
+draw::device $pfet tail 0 $ty w 5 l 2 nf 17 guard 1
+draw::device $pfet Xload 40.07 $ty w 5 l 1 nf 1 guard 1
+draw::device $pfet Xinvp 43.0 $ty w 0.84 l 0.15 nf 1 guard 1
 lassign [draw::bbox Xinvp] x1 y1 x2 y2
-draw::rect nwell 40.17 [expr {$y1 - 0.265}] 40.75 [expr {$y2 + 0.265}]
-draw::lijoin 40.21 [expr {$y1 + 0.8}] 40.71 [expr {$y1 + 1.2}]
+draw::rect nwell 42.46 [expr {$y1 - 0.265}] 43.04 [expr {$y2 + 0.265}]
+draw::lijoin 42.5 [expr {$y1 + 0.8}] 43.0 [expr {$y1 + 1.2}]
 set ttop [lindex [draw::bbox tail] 3]
 
 # vdd rail on the top ring
-draw::hwire m1 0 37.5 $ttop 0.29
-for {set j 0} {$j < 17} {incr j} { draw::via mcon [draw::sd tail $j] $ttop }
+draw::hwire m1 0 39.79 $ttop 0.29
+for {set j 0} {$j < 18} {incr j} { draw::via mcon [draw::sd tail $j] $ttop }
 
 # dummy gates on vdd
 tie tail 0 top 0
-tie tail 16 top 15
-foreach j {0 16} {
+tie tail 17 top 16
+foreach j {0 17} {
     set x [draw::sd tail $j]
     draw::rect m1 [expr {$x - 0.115}] [expr {$ttop - 0.5}] [expr {$x + 0.115}] $ttop
 }
 
-# pgate along the bottom gate pads, with the diode's drain
+# Xpdummy's gate goes up to the vdd rail
+lassign [lindex [draw::gate tail top] 9] x1 y1 x2 y2
+set x [expr {($x1 + $x2) / 2.0}]
+draw::rect m1 [expr {$x - 0.3}] [expr {$y1 - 0.03}] [expr {$x + 0.3}] $ttop
+
+# pgate along the bottom gate pads, in two runs either side of Xpdummy
 lassign [lindex [draw::gate tail bot] 1] gx1 gy1 gx2 gy2
-lassign [lindex [draw::gate tail bot] 14] hx1 hy1 hx2 hy2
+lassign [lindex [draw::gate tail bot] 8] hx1 hy1 hx2 hy2
 set pgatey [expr {($gy1 + $gy2) / 2.0}]
 draw::rect m1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$hx2 + 0.06}] [expr {$gy2 + 0.03}]
-set x [draw::sd tail 8]
-draw::rect m1 [expr {$x - 0.4}] [expr {$gy1 - 0.03}] [expr {$x + 0.4}] [expr {[lindex [draw::sdy tail] 0] + 0.1}]
+lassign [lindex [draw::gate tail bot] 10] gx1 gy1 gx2 gy2
+lassign [lindex [draw::gate tail bot] 15] hx1 hy1 hx2 hy2
+draw::rect m1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$hx2 + 0.06}] [expr {$gy2 + 0.03}]
+
+# The diode's drain column is too close to Xpdummy's gate pad for a metal1
+# drop, so it joins the two runs on metal2.
+set leftx [lindex [draw::pad tail bot 8] 0]
+set rightx [lindex [draw::pad tail bot 10] 0]
+set drainx [draw::sd tail 9]
+set drainy [expr {[lindex [draw::sdy tail] 0] + 0.47}]
+draw::via via1 $leftx $pgatey
+draw::via via1 $rightx $pgatey
+draw::hwire m2 $leftx $rightx $pgatey 0.3
+draw::via via1 $drainx $drainy
+draw::vwire m2 $drainx $pgatey $drainy 0.3
 
 # vdd and common straps
 set vddy [expr {$ty + 4.8}]
 set tailcy [expr {$ty + 1.9}]
-draw::hwire m2 [draw::sd tail 0] [draw::sd tail 16] $vddy 0.4
-foreach j {0 1 3 5 7 9 11 13 15 16} { draw::via via1 [draw::sd tail $j] $vddy }
-draw::hwire m2 [draw::sd tail 2] [draw::sd tail 14] $tailcy 0.3
-foreach j {2 4 6 10 12 14} { draw::via via1 [draw::sd tail $j] $tailcy }
+draw::hwire m2 [draw::sd tail 0] [draw::sd tail 17] $vddy 0.4
+foreach j {0 1 3 5 7 10 12 14 16 17} { draw::via via1 [draw::sd tail $j] $vddy }
+draw::hwire m2 [draw::sd tail 2] [draw::sd tail 15] $tailcy 0.3
+foreach j {2 4 6 11 13 15} { draw::via via1 [draw::sd tail $j] $tailcy }
 
 # common from the tail down to the pair
 set commonx 11.8
@@ -237,9 +257,9 @@ draw::via2 $commonx $tailcy
 
 # Xload source beside the last dummy, gate over a hop
 lassign [draw::sdy Xload] sy1 sy2
-draw::rect m1 [expr {[draw::sd tail 16] - 0.115}] [expr {$sy1 + 0.5}] [expr {[draw::sd Xload 0] + 0.115}] [expr {$sy2 - 0.5}]
+draw::rect m1 [expr {[draw::sd tail 17] - 0.115}] [expr {$sy1 + 0.5}] [expr {[draw::sd Xload 0] + 0.115}] [expr {$sy2 - 0.5}]
 set loadgatex [lindex [draw::pad Xload bot 0] 0]
-set hopx [lindex [draw::pad tail bot 14] 0]
+set hopx [lindex [draw::pad tail bot 15] 0]
 draw::via via1 $hopx $pgatey
 draw::via via1 $loadgatex $pgatey
 draw::hwire m2 $hopx $loadgatex $pgatey 0.3
@@ -283,10 +303,10 @@ draw::via via1 $invpx $pgatey
 padmetal Xinvp top 0 0.07
 
 # inverter supply
-draw::toring Xinvp 0 40.71
+draw::toring Xinvp 0 43.0
 
 # hit
-set hitx 43.0
+set hitx 45.29
 set hity [draw::midy Xinvn]
 set hittop [draw::midy Xinvp]
 draw::via via1 [draw::sd Xinvn 1] $hity
