@@ -42,7 +42,7 @@ Xthreshold load_b vth common common sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as
 * times that of 0.6/10. Drawn, load_a and load_b carry about 17 and 9 fF of
 * wiring. The drawn trim DAC hides its unit stacks and sink lines behind a
 * cascode per bit, so it adds only its switches and buses. With it at code 8
-* the block answers 30 mV of overdrive in 40 to 59 ns over the corners, while a
+* the block answers 30 mV of overdrive in 41 to 59 ns over the corners, while a
 * 1 fC hit stays above the threshold for 50 to 72 ns.
 Xdiode load_a load_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmirror load_b load_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
