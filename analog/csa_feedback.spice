@@ -14,7 +14,7 @@ Xcf in out sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * The wells go to vdd, not to the common source. Tied to the source, the gate
 * to well capacitance of the device on out kicks the common source during a
 * hit and the device on vbl dumps the extra charge back into in.
-Xpair_out x out common vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xpair_out limit out common vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 Xpair_vbl in vbl common vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * tail, two units of 30 nA
@@ -46,6 +46,23 @@ Xtail_src_2_a vbk ibias_krum tail_src_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
 Xtail_src_2_b tail_src_2_1 ibias_krum tail_src_2_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtail_src_2_c tail_src_2_2 ibias_krum tail_src_2_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtail_src_2_d tail_src_2_3 ibias_krum vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* limit on MA's current
+* MA drains into x through Xlimit, which copies the diode Xlimit_ref at 1.2
+* times its one tail unit. A hit of hole polarity then leaves MB with 0.8 of a
+* unit, so the common source stays near rest and the return is slow enough for
+* the pair to follow. Without the limit MB went off, and the common source,
+* recharged late, overshot the baseline by 40 to 110 mV. The second sink unit
+* takes Xlimit_ref's unit out of x again. At rest Xlimit drops about 30 mV and
+* MA stays saturated.
+Xlimit limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xlimit_ref vlimit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlimit_src_a limit_src_1 vbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlimit_src_b vlimit vbk limit_src_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlimit_sink_a x ibias_krum limit_sink_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xlimit_sink_b limit_sink_1 ibias_krum limit_sink_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xlimit_sink_c limit_sink_2 ibias_krum limit_sink_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xlimit_sink_d limit_sink_3 ibias_krum vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * IK/2 sink on x, one unit
 Xsink_a x ibias_krum sink_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
