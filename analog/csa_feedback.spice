@@ -9,13 +9,23 @@
 Xcf in out sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Krummenacher pair
-* 15 um2 per side, about 2.2 mV of pair offset, W/L 15 in weak inversion. It is
-* the largest term of the dispersion, and out can carry the gate at 10 fF of Cf.
+* 8.5 um2 per side as four fingers, written as drawn, about 2.9 mV of pair
+* offset, W/L 8.5 in weak inversion. A hit of hole polarity drags the common
+* source down through MA's gate, and the return overshoots while the tail
+* recharges it, so the pair is kept small: at 15 um2 a -2 fC hit overshot the
+* baseline by 60 mV at fast and fired, at 8.5 um2 by 23 mV. It is the largest
+* term of the dispersion, and the smaller gate on out steepens the slope.
 * The wells go to vdd, not to the common source. Tied to the source, the gate
 * to well capacitance of the device on out kicks the common source during a
 * hit and the device on vbl dumps the extra charge back into in.
-Xpair_out limit out common vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-Xpair_vbl in vbl common vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xpair_out_1 limit out common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+Xpair_out_2 limit out common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+Xpair_out_3 limit out common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+Xpair_out_4 limit out common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+Xpair_vbl_1 in vbl common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+Xpair_vbl_2 in vbl common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+Xpair_vbl_3 in vbl common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+Xpair_vbl_4 in vbl common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
 
 * tail, two units of 30 nA
 * Each unit is two 0.84x20 um pfets in series, W/L 1/48 for strong inversion at

@@ -93,13 +93,13 @@ foreach name {tail_1_b tail_1_a tail_diode_1_b tail_diode_1_a \
 lassign [draw::bbox Xtail_2_a] pfet_left - pfet_right pfet_top
 
 # Krummenacher pair
-# dummy, out, vbl, vbl, out, dummy: four units of 2 x 3.75/1, common centroid
+# dummy, out, vbl, vbl, out, dummy: four units of 2 x 2.125/1, common centroid
 set pair_y [expr {$pfet_top + 2.0}]
 set x $right_x
 set units {Xpair_dummy_l Xpair_out_1 Xpair_vbl_1 Xpair_vbl_2 Xpair_out_2 Xpair_dummy_r}
 set taps {{viagl 100} {} {viagt 100} {} {viagt 100} {viagr 100}}
 foreach name $units extra $taps {
-    draw::device $pfet $name $x $pair_y w 3.75 l 1 nf 2 guard 1 {*}$extra
+    draw::device $pfet $name $x $pair_y w 2.125 l 1 nf 2 guard 1 {*}$extra
     set x [lindex [draw::bbox $name] 2]
 }
 set pair_right $x
@@ -108,9 +108,12 @@ set pair_top [lindex [draw::bbox Xpair_dummy_l] 3]
 # pair buses, in at the bottom and common at the top
 # The limit bus between them, which Xlimit holds close to x, keeps common,
 # which floats at high frequency, from coupling in to out in series with Cf.
-set in_y [expr {$pair_y + 1.3}]
-set limit_bus_y [expr {$pair_y + 2.7}]
-set common_y [expr {$pair_y + 4.1}]
+# The limit bus comes in from the left above the tail sources' top joint, so
+# the three buses sit in the upper part of the 2.125 um source and drain metal.
+lassign [draw::sdy Xpair_out_1] sd_low sd_high
+set common_y [expr {$sd_high - 0.18}]
+set limit_bus_y [expr {$common_y - 0.45}]
+set in_y [expr {$limit_bus_y - 0.7}]
 
 # ML's short top device
 draw::device $nfet Xleak_a 49.0 [expr {$in_y - 6.9}] w 1 l 1 nf 1 guard 1 viagl 100
