@@ -204,9 +204,12 @@ foreach name {Xtail_1_b Xtail_2_b} {
     draw::hwire m2 [col $name 1] $trunk_common [ymid $name] 0.3
     draw::via via2 $trunk_common [ymid $name]
 }
-draw::path m3 0.3 $trunk_common [ymid Xtail_1_b] $trunk_common $common_y
-draw::via via2 $trunk_common $common_y
-draw::hwire m2 [col Xpair_out_1 0] $trunk_common $common_y 0.3
+# The trunk stops below the bus, because the channel runs out on metal3 just
+# above it.
+set common_drop [expr {$common_y - 0.6}]
+draw::path m3 0.3 $trunk_common [ymid Xtail_1_b] $trunk_common $common_drop
+draw::via via2 $trunk_common $common_drop
+draw::path m2 0.3 [col Xpair_out_1 0] $common_y $trunk_common $common_y $trunk_common $common_drop
 foreach name {Xpair_out_1 Xpair_vbl_1 Xpair_vbl_2 Xpair_out_2} {
     draw::via via1 [col $name 0] $common_y
     draw::via via1 [col $name 2] $common_y
