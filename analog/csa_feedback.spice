@@ -58,15 +58,23 @@ Xtail_src_2_c tail_src_2_2 ibias_krum tail_src_2_3 vss sky130_fd_pr__nfet_01v8 w
 Xtail_src_2_d tail_src_2_3 ibias_krum vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * limit on MA's current
-* MA drains into x through Xlimit, which copies the diode Xlimit_ref at 1.2
-* times its one tail unit. A hit of hole polarity then leaves MB with 0.8 of a
-* unit, so the common source stays near rest and the return is slow enough for
-* the pair to follow. Without the limit MB went off, and the common source,
-* recharged late, overshot the baseline by 40 to 110 mV. The second sink unit
-* takes Xlimit_ref's unit out of x again. At rest Xlimit drops about 30 mV and
-* MA stays saturated.
-Xlimit limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xlimit_ref vlimit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MA drains into x through Xlimit, four fingers that copy the three of the
+* diode Xlimit_ref and its one tail unit, so MA can carry at most 1.33 units. A
+* hit of hole polarity then leaves MB with two thirds of a unit, the common
+* source stays near rest, and the return is slow enough for the pair to
+* follow. Without the limit MB went off, and the common source, recharged
+* late, overshot the baseline by 40 to 110 mV. The ratio must stay above one
+* in every mismatch sample, or MA can never carry its IK/2 and out stays at
+* the rail, which one sample of 30 did at 1.2. The second sink unit takes
+* Xlimit_ref's unit out of x again. At rest Xlimit drops about 25 mV and MA
+* stays saturated.
+Xlimit_1 limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlimit_2 limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlimit_3 limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlimit_4 limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlimit_ref_1 vlimit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlimit_ref_2 vlimit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlimit_ref_3 vlimit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlimit_src_a limit_src_1 vbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xlimit_src_b vlimit vbk limit_src_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xlimit_sink_a x ibias_krum limit_sink_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -62,15 +62,21 @@ draw::device $nfet Xref 0 $y w 0.83 l 20 nf 1 guard 1 viagl 100 viagr 100
 lassign [draw::bbox Xref] - - nfet_right nfet_top
 
 # MA's limit and its diode
-# Side by side and the same way round, above the reference and next to the x
-# trunk. Each cell is 5.43 um wide. The rings are kept 0.8 um apart, because
-# the tap contacts of two rings that overlap break the contact spacing.
+# Four and three fingers of 1/4, stacked above the reference against the x
+# trunk, the same way round. The rings are kept 0.8 um apart, because the tap
+# contacts of two rings that overlap break the contact spacing.
 set limit_gap 0.8
 set limit_bottom [expr {$nfet_top + $limit_gap}]
-set x [expr {$nfet_right - 2 * 5.43 - $limit_gap}]
-draw::device $lvt Xlimit_ref $x $limit_bottom w 1 l 4 nf 1 guard 1 viagl 100
-draw::device $lvt Xlimit [expr {$nfet_right - 5.43}] $limit_bottom w 1.2 l 4 nf 1 guard 1 viagr 100
-
+proc right_aligned {type name right y args} {
+    draw::device $type ${name}_probe 0 $y {*}$args
+    lassign [draw::bbox ${name}_probe] x1 - x2 -
+    select cell ${name}_probe
+    delete
+    draw::device $type $name [expr {$right - ($x2 - $x1)}] $y {*}$args
+}
+right_aligned $lvt Xlimit $nfet_right $limit_bottom w 1 l 4 nf 4 guard 1 viagr 100
+set limit_top [lindex [draw::bbox Xlimit] 3]
+right_aligned $lvt Xlimit_ref $nfet_right [expr {$limit_top + $limit_gap}] w 1 l 4 nf 3 guard 1 viagr 100
 # right column: CX, the long pfets and the pair
 set right_x 24.0
 
@@ -251,33 +257,52 @@ lassign [gate_strip Xcap_x top] gx gy
 draw::via via1 $gx $gy
 draw::hwire m2 $trunk_x $gx $gy 0.3
 draw::via via2 $trunk_x $gy
-set source_y [expr {$limit_bottom + 1.6}]
-foreach name {Xlimit_ref Xlimit} { draw::via via1 [col $name 1] $source_y }
-draw::hwire m2 [col Xlimit_ref 1] $trunk_x $source_y 0.3
-draw::via via2 $trunk_x $source_y
-draw::vwire m3 $trunk_x $gy $source_y 0.3
+# Sources on x and drains on their own line, one metal2 strap each above and
+# below the fingers' middle
+proc strap {name parity y} {
+    set first {}
+    for {set j $parity} {$j < [draw::ncols $name]} {incr j 2} {
+        draw::via via1 [col $name $j] $y
+        if {$first eq {}} { set first [col $name $j] }
+    }
+    return $first
+}
+set x_top 0
+foreach name {Xlimit Xlimit_ref} {
+    set y [expr {[ymid $name] + 0.25}]
+    draw::hwire m2 [strap $name 1 $y] $trunk_x $y 0.3
+    draw::via via2 $trunk_x $y
+    set x_top $y
+}
+draw::vwire m3 $trunk_x $gy $x_top 0.3
 draw::pin x m3 [expr {$trunk_x - 0.15}] [ymid Xsink_a] [expr {$trunk_x + 0.15}] [expr {[ymid Xsink_a] + 0.5}]
 
-# limit: Xlimit's drain down to the bus over MA's drains
-set drain_y [expr {$limit_bottom + 1.05}]
-draw::via via1 [col Xlimit 0] $drain_y
-draw::path m2 0.3 [col Xlimit 0] $drain_y [col Xlimit 0] $limit_bus_y [col Xpair_out_2 1] $limit_bus_y
+# limit: Xlimit's drains down a metal3 drop beside the ring, clear of the
+# gate stubs to vlimit, to the bus over MA's drains
+set drain_y [expr {[ymid Xlimit] - 0.25}]
+set limit_drop 21.5
+draw::hwire m2 [strap Xlimit 0 $drain_y] $limit_drop $drain_y 0.3
+draw::via via2 $limit_drop $drain_y
+draw::vwire m3 $limit_drop $limit_bus_y $drain_y 0.3
+draw::via via2 $limit_drop $limit_bus_y
+draw::hwire m2 $limit_drop [col Xpair_out_2 1] $limit_bus_y 0.3
 
-# vlimit: the limit source's drain up a trunk to both gates, and the diode's
-# drain onto its gate
-set limit_gates {}
-foreach name {Xlimit_ref Xlimit} { lappend limit_gates [gate_strip $name bot] }
-lassign [lindex $limit_gates 0] ref_gx limit_gy
-lassign [lindex $limit_gates 1] limit_gx
-draw::hwire m1 $ref_gx $limit_gx $limit_gy 0.23
-draw::path m1 0.23 [col Xlimit_ref 0] [ymid Xlimit_ref] [col Xlimit_ref 0] $limit_gy $ref_gx $limit_gy
-draw::via via1 $limit_gx $limit_gy
-draw::hwire m2 $limit_gx $trunk_vlimit $limit_gy 0.3
-draw::via via2 $trunk_vlimit $limit_gy
+# vlimit: the limit source's drain up a trunk to both gate strips, and the
+# diode's drains across to the trunk
+set ref_drain_y [expr {[ymid Xlimit_ref] - 0.25}]
+draw::hwire m2 [strap Xlimit_ref 0 $ref_drain_y] $trunk_vlimit $ref_drain_y 0.3
+draw::via via2 $trunk_vlimit $ref_drain_y
+lassign [gate_strip Xlimit_ref bot] gx gate_y
+draw::via via1 $gx $gate_y
+draw::vwire m2 $gx $gate_y $ref_drain_y 0.3
+lassign [gate_strip Xlimit bot] gx gate_y
+draw::via via1 $gx $gate_y
+draw::hwire m2 $gx $trunk_vlimit $gate_y 0.3
+draw::via via2 $trunk_vlimit $gate_y
 up Xlimit_src_b 0
 draw::hwire m2 [col Xlimit_src_b 0] $trunk_vlimit [ymid Xlimit_src_b] 0.3
 draw::via via2 $trunk_vlimit [ymid Xlimit_src_b]
-draw::vwire m3 $trunk_vlimit [ymid Xlimit_src_b] $limit_gy 0.3
+draw::vwire m3 $trunk_vlimit [ymid Xlimit_src_b] $ref_drain_y 0.3
 
 # CX's source and drain on vss
 to_ring Xcap_x 0
@@ -315,6 +340,8 @@ draw::via via3 $in_x $in_y
 draw::rect m3 [expr {$in_x - 0.25}] [expr {$in_y - 0.25}] [expr {$in_x + 0.25}] [expr {$in_y + 0.25}]
 lassign [draw::plate Xcf top] tx1 ty1 tx2 ty2
 draw::path m4 0.3 $in_x $in_y $in_x [expr {($ty1 + $ty2) / 2.0}] [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}]
+# on up to the block's top edge, where the channel's in trunk comes down
+draw::vwire m4 [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}] [lindex [draw::bbox Xlimit_ref] 3] 0.3
 draw::pin in m4 [expr {$in_x - 0.15}] [expr {$in_y + 0.5}] [expr {$in_x + 0.15}] [expr {$in_y + 1.0}]
 
 # out: MA's gates and Cf's bottom plate
@@ -330,8 +357,7 @@ draw::pin out m3 [lindex $out_ends 1] [expr {$out_y - 0.15}] [expr {[lindex $out
 # rails: vss along the bottom, vdd along the top
 set vss_y -1.0
 draw::vwire m1 0 $vss_y $nfet_top 0.23
-draw::vwire m1 $nfet_right $vss_y [lindex [draw::bbox Xlimit] 3] 0.23
-draw::hwire m1 [lindex [draw::bbox Xlimit_ref] 0] $nfet_right $limit_bottom 0.23
+draw::vwire m1 $nfet_right $vss_y [lindex [draw::bbox Xlimit_ref] 3] 0.23
 lassign [draw::bbox Xcap_x] x1 y1 x2 y2
 draw::vwire m1 $x1 $vss_y [expr {$y1 + 1.0}] 0.23
 draw::vwire m1 $x2 $vss_y [expr {$y1 + 1.0}] 0.23
