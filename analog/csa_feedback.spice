@@ -9,23 +9,13 @@
 Xcf in out sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Krummenacher pair
-* 8.5 um2 per side as four fingers, written as drawn, about 2.9 mV of pair
-* offset, W/L 8.5 in weak inversion. A hit of hole polarity drags the common
-* source down through MA's gate, and the return overshoots while the tail
-* recharges it, so the pair is kept small: at 15 um2 a -2 fC hit overshot the
-* baseline by 60 mV at fast and fired, at 8.5 um2 by 23 mV. It is the largest
-* term of the dispersion, and the smaller gate on out steepens the slope.
+* 15 um2 per side, about 2.2 mV of pair offset, W/L 15 in weak inversion. It is
+* the largest term of the dispersion, and out can carry the gate at 10 fF of Cf.
 * The wells go to vdd, not to the common source. Tied to the source, the gate
 * to well capacitance of the device on out kicks the common source during a
 * hit and the device on vbl dumps the extra charge back into in.
-Xpair_out_1 limit out common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
-Xpair_out_2 limit out common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
-Xpair_out_3 limit out common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
-Xpair_out_4 limit out common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
-Xpair_vbl_1 in vbl common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
-Xpair_vbl_2 in vbl common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
-Xpair_vbl_3 in vbl common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
-Xpair_vbl_4 in vbl common vdd sky130_fd_pr__pfet_01v8 w=2.125 l=1 ad=0.61625 as=0.61625 pd=4.83 ps=4.83
+Xpair_out x out common vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xpair_vbl in vbl common vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * tail, two units of 30 nA
 * Each unit is two 0.84x20 um pfets in series, W/L 1/48 for strong inversion at
@@ -56,31 +46,6 @@ Xtail_src_2_a vbk ibias_krum tail_src_2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
 Xtail_src_2_b tail_src_2_1 ibias_krum tail_src_2_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtail_src_2_c tail_src_2_2 ibias_krum tail_src_2_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xtail_src_2_d tail_src_2_3 ibias_krum vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* limit on MA's current
-* MA drains into x through Xlimit, four fingers that copy the three of the
-* diode Xlimit_ref and its one tail unit, so MA can carry at most 1.33 units. A
-* hit of hole polarity then leaves MB with two thirds of a unit, the common
-* source stays near rest, and the return is slow enough for the pair to
-* follow. Without the limit MB went off, and the common source, recharged
-* late, overshot the baseline by 40 to 110 mV. The ratio must stay above one
-* in every mismatch sample, or MA can never carry its IK/2 and out stays at
-* the rail, which one sample of 30 did at 1.2. The second sink unit takes
-* Xlimit_ref's unit out of x again. At rest Xlimit drops about 25 mV and MA
-* stays saturated.
-Xlimit_1 limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlimit_2 limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlimit_3 limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlimit_4 limit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlimit_ref_1 vlimit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlimit_ref_2 vlimit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlimit_ref_3 vlimit vlimit x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlimit_src_a limit_src_1 vbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xlimit_src_b vlimit vbk limit_src_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xlimit_sink_a x ibias_krum limit_sink_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xlimit_sink_b limit_sink_1 ibias_krum limit_sink_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xlimit_sink_c limit_sink_2 ibias_krum limit_sink_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xlimit_sink_d limit_sink_3 ibias_krum vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * IK/2 sink on x, one unit
 Xsink_a x ibias_krum sink_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

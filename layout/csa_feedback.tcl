@@ -1,11 +1,10 @@
-# csa_feedback: Cf, the Krummenacher pair, tail and limit, the IK/2 sinks, ML and CX
+# csa_feedback: Cf, the Krummenacher pair and tail, the IK/2 sinks, ML and CX
 
 source [file join [file dirname [info script]] draw.tcl]
 load csa_feedback -force
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
-set lvt sky130_fd_pr__nfet_01v8_lvt
 
 proc ymid {name} { return [lindex [draw::center $name] 1] }
 proc xmid {name} { return [lindex [draw::center $name] 0] }
@@ -41,8 +40,8 @@ proc gate_strip {name side} {
 
 # long nfets, one column from the bottom
 # Every device is a 20 um long stack member on its own guard ring, stacked on
-# its neighbour so that the rings merge. The two sink units on x sit between
-# the two tail sources, so they and the tail's IK share one centroid. Ring
+# its neighbour so that the rings merge. The sink sits between the two tail
+# sources, so the IK/2 sink and the tail's IK share one centroid. Ring
 # contacts go on every other device only, because those of two abutting
 # devices meet closer than the contact spacing.
 set y 0
@@ -50,7 +49,6 @@ set index 0
 foreach name {leak_d leak_c leak_b \
               tail_src_1_d tail_src_1_c tail_src_1_b tail_src_1_a \
               sink_d sink_c sink_b sink_a \
-              limit_sink_d limit_sink_c limit_sink_b limit_sink_a \
               tail_src_2_d tail_src_2_c tail_src_2_b tail_src_2_a} {
     set taps [expr {$index % 2 ? {} : {viagl 100 viagr 100}}]
     draw::device $nfet X$name 0 $y w 0.5 l 20 nf 1 guard 1 {*}$taps
@@ -61,22 +59,6 @@ foreach name {leak_d leak_c leak_b \
 draw::device $nfet Xref 0 $y w 0.83 l 20 nf 1 guard 1 viagl 100 viagr 100
 lassign [draw::bbox Xref] - - nfet_right nfet_top
 
-# MA's limit and its diode
-# Four and three fingers of 1/4, stacked above the reference against the x
-# trunk, the same way round. The rings are kept 0.8 um apart, because the tap
-# contacts of two rings that overlap break the contact spacing.
-set limit_gap 0.8
-set limit_bottom [expr {$nfet_top + $limit_gap}]
-proc right_aligned {type name right y args} {
-    draw::device $type ${name}_probe 0 $y {*}$args
-    lassign [draw::bbox ${name}_probe] x1 - x2 -
-    select cell ${name}_probe
-    delete
-    draw::device $type $name [expr {$right - ($x2 - $x1)}] $y {*}$args
-}
-right_aligned $lvt Xlimit $nfet_right $limit_bottom w 1 l 4 nf 4 guard 1 viagr 100
-set limit_top [lindex [draw::bbox Xlimit] 3]
-right_aligned $lvt Xlimit_ref $nfet_right [expr {$limit_top + $limit_gap}] w 1 l 4 nf 3 guard 1 viagr 100
 # right column: CX, the long pfets and the pair
 set right_x 24.0
 
@@ -84,13 +66,13 @@ set right_x 24.0
 draw::device $nfet Xcap_x $right_x 0 w 6 l 10 nf 2 guard 1 viagl 100 viagr 100
 
 # long pfets, tail units and their diode units
-# Tail, diode, limit source, diode, tail, so every unit shares one centroid.
-# Each unit is two devices in series.
+# Tail, diode, diode, tail, so the two tail units and the two diode units
+# share one centroid; each unit is two devices in series.
 set y [expr {[lindex [draw::bbox Xcap_x] 3] + 2.0}]
 set pfet_bottom $y
 set index 0
 foreach name {tail_1_b tail_1_a tail_diode_1_b tail_diode_1_a \
-              limit_src_b limit_src_a tail_diode_2_b tail_diode_2_a tail_2_b tail_2_a} {
+              tail_diode_2_b tail_diode_2_a tail_2_b tail_2_a} {
     set taps [expr {$index % 2 ? {} : {viagl 100 viagr 100}}]
     draw::device $pfet X$name $right_x $y w 0.84 l 20 nf 1 guard 1 {*}$taps
     set y [lindex [draw::bbox X$name] 3]
@@ -99,27 +81,24 @@ foreach name {tail_1_b tail_1_a tail_diode_1_b tail_diode_1_a \
 lassign [draw::bbox Xtail_2_a] pfet_left - pfet_right pfet_top
 
 # Krummenacher pair
-# dummy, out, vbl, vbl, out, dummy: four units of 2 x 2.125/1, common centroid
+# dummy, out, vbl, vbl, out, dummy: four units of 2 x 3.75/1, common centroid
 set pair_y [expr {$pfet_top + 2.0}]
 set x $right_x
 set units {Xpair_dummy_l Xpair_out_1 Xpair_vbl_1 Xpair_vbl_2 Xpair_out_2 Xpair_dummy_r}
 set taps {{viagl 100} {} {viagt 100} {} {viagt 100} {viagr 100}}
 foreach name $units extra $taps {
-    draw::device $pfet $name $x $pair_y w 2.125 l 1 nf 2 guard 1 {*}$extra
+    draw::device $pfet $name $x $pair_y w 3.75 l 1 nf 2 guard 1 {*}$extra
     set x [lindex [draw::bbox $name] 2]
 }
 set pair_right $x
 set pair_top [lindex [draw::bbox Xpair_dummy_l] 3]
 
 # pair buses, in at the bottom and common at the top
-# The limit bus between them, which Xlimit holds close to x, keeps common,
-# which floats at high frequency, from coupling in to out in series with Cf.
-# The limit bus comes in from the left above the tail sources' top joint, so
-# the three buses sit in the upper part of the 2.125 um source and drain metal.
-lassign [draw::sdy Xpair_out_1] sd_low sd_high
-set common_y [expr {$sd_high - 0.18}]
-set limit_bus_y [expr {$common_y - 0.45}]
-set in_y [expr {$limit_bus_y - 0.7}]
+# The x bus between them keeps common, which floats at high frequency, from
+# coupling in to out in series with Cf.
+set in_y [expr {$pair_y + 1.3}]
+set x_y [expr {$pair_y + 2.7}]
+set common_y [expr {$pair_y + 4.1}]
 
 # ML's short top device
 draw::device $nfet Xleak_a 49.0 [expr {$in_y - 6.9}] w 1 l 1 nf 1 guard 1 viagl 100
@@ -131,7 +110,6 @@ draw::device sky130_fd_pr__cap_mim_m3_1 Xcf 32.05 [expr {$pair_top + 2.5}] w 2 l
 
 # tracks beside the pair, on metal3
 set trunk_x 23.0
-set trunk_vlimit 22.2
 set trunk_vbk -1.5
 set trunk_common 46.6
 set leak_x 47.4
@@ -151,11 +129,8 @@ foreach stack {tail_src_1 tail_src_2} {
 join_column Xsink_b Xsink_a 0
 join_column Xsink_c Xsink_b 1
 join_column Xsink_d Xsink_c 0
-join_column Xlimit_sink_b Xlimit_sink_a 0
-join_column Xlimit_sink_c Xlimit_sink_b 1
-join_column Xlimit_sink_d Xlimit_sink_c 0
-foreach {unit j} {tail_1 0 tail_diode_1 1 limit_src 1 tail_diode_2 1 tail_2 0} {
-    join_column X${unit}_b X${unit}_a $j
+foreach unit {tail_1 tail_diode_1 tail_diode_2 tail_2} {
+    join_column X${unit}_b X${unit}_a [expr {[string match tail_diode* $unit] ? 1 : 0}]
 }
 
 # stack ends on the rings (vss below, vdd above)
@@ -163,13 +138,11 @@ to_ring Xleak_d 1
 to_ring Xtail_src_1_d 0
 to_ring Xtail_src_2_d 0
 to_ring Xsink_d 1
-to_ring Xlimit_sink_d 1
 to_ring Xref 1
 to_ring Xtail_1_a 1
 to_ring Xtail_2_a 1
 to_ring Xtail_diode_1_a 0
 to_ring Xtail_diode_2_a 0
-to_ring Xlimit_src_a 0
 
 # gate bars down the middle of each column
 set xc [xmid Xref]
@@ -210,19 +183,16 @@ foreach name {Xtail_1_b Xtail_2_b} {
     draw::hwire m2 [col $name 1] $trunk_common [ymid $name] 0.3
     draw::via via2 $trunk_common [ymid $name]
 }
-# The trunk stops below the bus, because the channel runs out on metal3 just
-# above it.
-set common_drop [expr {$common_y - 0.6}]
-draw::path m3 0.3 $trunk_common [ymid Xtail_1_b] $trunk_common $common_drop
-draw::via via2 $trunk_common $common_drop
-draw::path m2 0.3 [col Xpair_out_1 0] $common_y $trunk_common $common_y $trunk_common $common_drop
+draw::path m3 0.3 $trunk_common [ymid Xtail_1_b] $trunk_common $common_y
+draw::via via2 $trunk_common $common_y
+draw::hwire m2 [col Xpair_out_1 0] $trunk_common $common_y 0.3
 foreach name {Xpair_out_1 Xpair_vbl_1 Xpair_vbl_2 Xpair_out_2} {
     draw::via via1 [col $name 0] $common_y
     draw::via via1 [col $name 2] $common_y
 }
 
-# pair drains: MA onto limit, MB onto in
-foreach name {Xpair_out_1 Xpair_out_2} { draw::via via1 [col $name 1] $limit_bus_y }
+# pair drains: MA onto x, MB onto in
+foreach name {Xpair_out_1 Xpair_out_2} { draw::via via1 [col $name 1] $x_y }
 foreach name {Xpair_vbl_1 Xpair_vbl_2} { draw::via via1 [col $name 1] $in_y }
 
 # pair gates: MA's top pads onto out, MB's bottom pads onto vbl
@@ -247,62 +217,18 @@ draw::rect m1 [expr {$x1 - 0.115}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] $y2
 lassign [draw::bbox Xpair_dummy_r] x1 y1 x2 y2
 draw::rect m1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 + 0.115}] $y2
 
-# x: the sink drains, CX's gate and the limit pair's sources on one trunk
-foreach name {Xsink_a Xlimit_sink_a} {
-    up $name 1
-    draw::hwire m2 [col $name 1] $trunk_x [ymid $name] 0.3
-    draw::via via2 $trunk_x [ymid $name]
-}
+# x: sink drain, CX's gate and MA's drains on one trunk
+up Xsink_a 1
+draw::hwire m2 [col Xsink_a 1] $trunk_x [ymid Xsink_a] 0.3
+draw::via via2 $trunk_x [ymid Xsink_a]
 lassign [gate_strip Xcap_x top] gx gy
 draw::via via1 $gx $gy
 draw::hwire m2 $trunk_x $gx $gy 0.3
 draw::via via2 $trunk_x $gy
-# Sources on x and drains on their own line, one metal2 strap each above and
-# below the fingers' middle
-proc strap {name parity y} {
-    set first {}
-    for {set j $parity} {$j < [draw::ncols $name]} {incr j 2} {
-        draw::via via1 [col $name $j] $y
-        if {$first eq {}} { set first [col $name $j] }
-    }
-    return $first
-}
-set x_top 0
-foreach name {Xlimit Xlimit_ref} {
-    set y [expr {[ymid $name] + 0.25}]
-    draw::hwire m2 [strap $name 1 $y] $trunk_x $y 0.3
-    draw::via via2 $trunk_x $y
-    set x_top $y
-}
-draw::vwire m3 $trunk_x $gy $x_top 0.3
+draw::hwire m2 $trunk_x [col Xpair_out_2 1] $x_y 0.3
+draw::via via2 $trunk_x $x_y
+draw::vwire m3 $trunk_x $gy $x_y 0.3
 draw::pin x m3 [expr {$trunk_x - 0.15}] [ymid Xsink_a] [expr {$trunk_x + 0.15}] [expr {[ymid Xsink_a] + 0.5}]
-
-# limit: Xlimit's drains down a metal3 drop beside the ring, clear of the
-# gate stubs to vlimit, to the bus over MA's drains
-set drain_y [expr {[ymid Xlimit] - 0.25}]
-set limit_drop 21.5
-draw::hwire m2 [strap Xlimit 0 $drain_y] $limit_drop $drain_y 0.3
-draw::via via2 $limit_drop $drain_y
-draw::vwire m3 $limit_drop $limit_bus_y $drain_y 0.3
-draw::via via2 $limit_drop $limit_bus_y
-draw::hwire m2 $limit_drop [col Xpair_out_2 1] $limit_bus_y 0.3
-
-# vlimit: the limit source's drain up a trunk to both gate strips, and the
-# diode's drains across to the trunk
-set ref_drain_y [expr {[ymid Xlimit_ref] - 0.25}]
-draw::hwire m2 [strap Xlimit_ref 0 $ref_drain_y] $trunk_vlimit $ref_drain_y 0.3
-draw::via via2 $trunk_vlimit $ref_drain_y
-lassign [gate_strip Xlimit_ref bot] gx gate_y
-draw::via via1 $gx $gate_y
-draw::vwire m2 $gx $gate_y $ref_drain_y 0.3
-lassign [gate_strip Xlimit bot] gx gate_y
-draw::via via1 $gx $gate_y
-draw::hwire m2 $gx $trunk_vlimit $gate_y 0.3
-draw::via via2 $trunk_vlimit $gate_y
-up Xlimit_src_b 0
-draw::hwire m2 [col Xlimit_src_b 0] $trunk_vlimit [ymid Xlimit_src_b] 0.3
-draw::via via2 $trunk_vlimit [ymid Xlimit_src_b]
-draw::vwire m3 $trunk_vlimit [ymid Xlimit_src_b] $ref_drain_y 0.3
 
 # CX's source and drain on vss
 to_ring Xcap_x 0
@@ -340,8 +266,6 @@ draw::via via3 $in_x $in_y
 draw::rect m3 [expr {$in_x - 0.25}] [expr {$in_y - 0.25}] [expr {$in_x + 0.25}] [expr {$in_y + 0.25}]
 lassign [draw::plate Xcf top] tx1 ty1 tx2 ty2
 draw::path m4 0.3 $in_x $in_y $in_x [expr {($ty1 + $ty2) / 2.0}] [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}]
-# on up to the block's top edge, where the channel's in trunk comes down
-draw::vwire m4 [expr {($tx1 + $tx2) / 2.0}] [expr {($ty1 + $ty2) / 2.0}] [lindex [draw::bbox Xlimit_ref] 3] 0.3
 draw::pin in m4 [expr {$in_x - 0.15}] [expr {$in_y + 0.5}] [expr {$in_x + 0.15}] [expr {$in_y + 1.0}]
 
 # out: MA's gates and Cf's bottom plate
@@ -357,7 +281,7 @@ draw::pin out m3 [lindex $out_ends 1] [expr {$out_y - 0.15}] [expr {[lindex $out
 # rails: vss along the bottom, vdd along the top
 set vss_y -1.0
 draw::vwire m1 0 $vss_y $nfet_top 0.23
-draw::vwire m1 $nfet_right $vss_y [lindex [draw::bbox Xlimit_ref] 3] 0.23
+draw::vwire m1 $nfet_right $vss_y $nfet_top 0.23
 lassign [draw::bbox Xcap_x] x1 y1 x2 y2
 draw::vwire m1 $x1 $vss_y [expr {$y1 + 1.0}] 0.23
 draw::vwire m1 $x2 $vss_y [expr {$y1 + 1.0}] 0.23

@@ -632,9 +632,9 @@ PORTS = [
     ("`inj`", "digital in", "CMOS", "rising edge injects the test charge, and it must stay low for 4 µs or "
      "more between test charges"),
     ("`trim0` to `trim3`", "digital in", "CMOS", "trim code with `trim0` as the least significant bit, 8 at mid-scale"),
-    ("`ibias_csa`", "current in", "0.5 µA", "CSA bias"),
+    ("`ibias_csa`", "current in", "0.2 µA", "CSA bias"),
     ("`ibias_krum`", "current in", "0.2 µA", "Krummenacher and injector bias"),
-    ("`ibias_disc`", "current in", "0.5 µA", "discriminator bias"),
+    ("`ibias_disc`", "current in", "0.2 µA", "discriminator bias"),
     ("`ibias_trim`", "current in", "0.2 µA", "trim DAC reference"),
     ("`vdd`, `vss`", "supply", "1.8 V, 0 V", "1.62 to 1.98 V"),
 ]

@@ -198,3 +198,32 @@ With the drawn `trim_dac` as its load, `disc_delay` read 66.9, 76.3 and 51.9 ns 
 ## DAC rails short of the channel's vdd strap
 
 The first cascoded DAC was 1.2 µm wider to the left, and `signoff extract signoff/channel.toml channel` then found an injector well cut off from vdd, because the top level lands the injector's vdd strap on the DAC's top rail 0.5 µm inside the DAC's left edge. The DAC's rails now run to its leftmost line.
+
+## CSA load in triode
+
+The 39 load copies sat in triode at every corner (V_SD 78 to 120 mV against V_DSAT 118 to 141 mV), so `vcp` and the PMOS cascode set the branch, and the copies saturated at the same gate voltage would have drawn about 43 µW. The load is now 25 copies and a half copy (two units in series) of a diode made of three 1/1 units in series at 0.2 µA, and `vcp` comes from a replica of one load unit under two long 0.42/14 units in place of the cascode, in the wide-swing manner, so a copy keeps 60 to 111 mV above its V_DSAT (`load_margin`, extracted channel). Saturating the load raised its noise at fast from 0.69 to 0.80 mV, because a copy in triode had sent part of its noise current back to vdd. Fewer copies at more current did not help on the schematic (1.0 mV at 0.65 µA a copy). Jitter at fast came to 88.0 ps on that run, within the row, and a load of lower gm (split bias, degeneration) is left open.
+
+## Input device in triode after the vcn cut
+
+Cutting the `vcn` branch from 0.25 to 0.08 µA with the same 0.42/6 diode lowered `vcn` by about 70 mV, and the input device's V_DS fell to 55 mV against a V_DSAT of 71 mV at fast. Jitter at fast on the schematic rose from 78 to 113 ps (slope 24.7 mV/ns). The diode keeps its current density now (0.42/19 at 0.1 µA), which holds V_DS near 0.15 V. At 0.42/20 and 0.42/19.9 the start-up transient at slow stopped on its first time point ("Timestep too small"), on the schematic and on the extracted netlist alike. The cause was not found; 0.42/19 runs.
+
+## Discriminator tail in two model bins
+
+The first lean bias wrote the tail as 10/2 devices and the new p-side diode as 5 µm fingers, while the layout draws every tail unit as two 5 µm fingers. The kit's models bin on finger width, so the extraction carried about 19 % more tail than the schematic, and `disc_delay` fell to 42.0, 48.1 and 33.5 ns, which would have moved the trim step. The tail is now written finger by finger as drawn, and `Xrefdiode` was retuned to 2.45/4. Moving the output inverter right with the longer tail row also took it past the end of the mirror row's guard ring, and LVS reported its ring reaching vss only through the substrate, so the inverter stayed where it was.
+
+## Abutted guard rings of unequal cells
+
+The first drawing of the feedback's current limit abutted the new devices' guard rings with each other and with the reference's, as the 20 µm stacks are abutted. The rings differ in size, so their tap contacts overlapped only in part, and the channel's Magic DRC counted 37 errors (contact spacing, partial overlap of subcells, metal1 spacing). Rings of cells that differ are kept 0.8 µm apart with contacts on their outer sides.
+
+## Hole charge
+
+A hit of hole polarity (−10 fC, and −2 fC at fast) fired `hit`. The waveform at typical shows why: `out` falls to the rail, the Krummenacher pair's common source follows it down by 240 mV, MB turns off, and ML then returns the charge at IK/2. When `out` comes back up, the common source can only be recharged by what the tail has to spare, so MB stays short of IK/2 while ML still sinks it, and `out` runs on past its baseline by 72 mV (schematic). The common source carries about 50 fF (each pair device about 17 fF of Cgs, the source junctions, the tail drains, 15 fF of wiring when drawn), against the 2 Cf that would let the tail keep up with a return at IK/2. Removing the source junctions alone halved the overshoot, and 20 fF more on the node tripled it.
+
+Four fixes were run on the schematic (`signoff sim signoff/azul.toml hole --at qhit=-2f,-10f`):
+
+1. A limit on MA's current (an lvt device between MA's drain and `x` that copies a diode carrying one tail unit, 1.2 units). MB then keeps 0.8 of a unit, the common source stays near rest, and −10 fC overshot by 7.5 to 7.9 mV at every corner with start-up at 70 to 76 µs. It did nothing for −2 fC (42, 36 and 60 mV at typical, slow and fast, an edge at fast), because the fast step of `out` drags the common source down through MA's gate before the limit acts. On the extracted channel one of the 30 trim samples sat with `out` at 15 mV, since the ratio of two 4 µm² lvt devices scatters by about 10 % and a ratio under one leaves MA short of IK/2 for good. Four fingers over three (1.33 units) gave 8.5 mV on the schematic but 43 to 54 mV and an edge on the extracted channel, where the fingers are read as single devices of another model bin. The window between a stuck channel and an overshoot is narrower than the device's own scatter.
+2. A smaller pair (8.5 µm² a side): −2 fC 14 to 23 mV on the schematic and 24 to 34 mV extracted, and jitter at fast 75.6 ps, because MA's gate leaves `out`. But the pair is the largest term of the dispersion, which came to 277 e- over 120 samples on the schematic and 334 and 388 e- in the 30-sample row.
+3. Source degeneration of both pair devices (2 MΩ each, ideal) with the limit: −2 and −10 fC at most 28 mV at every corner, but the return after 2 fC took 608 ns at slow against 400 ns.
+4. A second feedback capacitor switched in by a diode for negative excursions (40 fF): −2 fC 3.5 to 15 mV, but the gain fell 7 %. Holding MB's gate on a high-value element so that it follows the common source (ideal, 100 GΩ) gave 17 and 24 mV at −2 fC, but the kit's junction leakage pulled a pseudo-resistor's node to a rail (both polarities tried), so no real hold was found.
+
+None of these went into the channel. The `hole_charge` row and its bench stay, and the row is on the pending list with its figures.
