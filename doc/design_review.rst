@@ -11,7 +11,9 @@ points. The drawn core was reviewed from its extracted netlists (L1 to L6),
 with the wiring on each net summed from the extracted capacitors. A review
 of that drawn core (D1 to D8) and of the plan for the top level (P1 to P5)
 followed. D1, D3, D5, D6, P1, P2 and P4 are done with the drawn channel,
-and the rest is later work, as the table says. Each
+D2 and the bias part of D8 with the load set by its mirror and the leaner
+bias, D4 has its row but no fix yet, and the rest is later work, as the
+table says. Each
 finding is a case that broke or threatened a row, with the change it led to
 and the run that covers it.
 
@@ -302,9 +304,12 @@ and the run that covers it.
      - The 39 CSA load copies sit in triode at every corner, so ``vcp``
        and the PMOS cascode set the branch current.
      - puts power and jitter at risk
-     - Open: a mirror ratio for the current wanted in saturation and a
-       wide-swing cascode bias.
-     - not built; a ``load_margin`` row
+     - 25 copies and a half copy of a diode of three 1/1 units at 0.2 µA,
+       about 16.4 µA at typical, and ``vcp`` from a replica of one load
+       unit and two long units in place of the cascode. A copy keeps 92,
+       60 and 111 mV above its V_DSAT at typical, slow and fast.
+     - own row ``load_margin``, every corner; ``power``, ``jitter``,
+       ``linearity``
    * - D3
      - ``signoff/pending`` and ``doc/corners.md`` describe the netlist of
        the first corner runs.
@@ -316,8 +321,12 @@ and the run that covers it.
      - A hole-polarity charge of −10 fC fires ``hit`` at every corner and
        −2 fC at fast, from the overshoot of the return.
      - false hits in use
-     - Open: the fix goes to the overshoot.
-     - not built; a ``hole_charge`` row
+     - Open. The overshoot comes from the Krummenacher pair's common
+       source, which follows ``out`` down and is recharged too slowly on
+       the way back. A limit on MA's current and a smaller pair each
+       cured one of the two charges but cost the channel's robustness or
+       its dispersion (``doc/failures.md``, Hole charge).
+     - own row ``hole_charge``, every corner, unmet and pending
    * - D5
      - ``make typical`` stopped on a fresh clone because it did not build
        the layout that its configuration names.
@@ -341,8 +350,13 @@ and the run that covers it.
      - Of the 38.1 ns of walk, the discriminator gives 36.2 ns, and its
        delay follows its tail current.
      - stretch row
-     - For the bias and time-walk work.
-     - later work; ``time_walk`` stays pending
+     - The bias part is done: 0.2 µA on ``ibias_csa`` and ``ibias_disc``
+       with larger mirror ratios, an overhead of about 1.3 µA in all
+       (0.61 µA in the CSA, 0.27 µA in the discriminator, 0.2 µA each on
+       the Krummenacher's and the DAC's pins), and 35.3 µW at typical.
+       The discriminator's tail is for the time-walk work.
+     - ``power``, ``jitter`` (its cascode and bias group at 0.43 mV at
+       fast), ``startup``; ``time_walk`` stays pending
    * - P1
      - Without the wire estimates in ``analog/channel.spice`` the model's
        reader stops, and the model would lose the top level's wiring.

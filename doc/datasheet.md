@@ -34,9 +34,9 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel, on SKY1
 | `vinj` | voltage in | 0.2 V for 2 fC | test-charge amplitude (Cinj·vinj), up to 1.0 V, through 10 kΩ |
 | `inj` | digital in | CMOS | rising edge injects the test charge, and it must stay low for 4 µs or more between test charges |
 | `trim0` to `trim3` | digital in | CMOS | trim code with `trim0` as the least significant bit, 8 at mid-scale |
-| `ibias_csa` | current in | 0.5 µA | CSA bias |
+| `ibias_csa` | current in | 0.2 µA | CSA bias |
 | `ibias_krum` | current in | 0.2 µA | Krummenacher and injector bias |
-| `ibias_disc` | current in | 0.5 µA | discriminator bias |
+| `ibias_disc` | current in | 0.2 µA | discriminator bias |
 | `ibias_trim` | current in | 0.2 µA | trim DAC reference |
 | `vdd`, `vss` | supply | 1.8 V, 0 V | 1.62 to 1.98 V |
 
@@ -65,9 +65,9 @@ The rows are simulated at three corners of process, supply and temperature, and 
 
 ## Results
 
-The tables on this page come from this run: signoff run of signoff/azul.toml and each drawn cell's configuration, at commit 5da3f50. The channel's run ended SIGNOFF PASS (signoff 1.6c). The plots and the baseline figures add short `signoff sim` runs that `make datasheet` makes, each named under its plot. Each figure is tagged with what made it:
+The tables on this page come from this run: signoff run of signoff/azul.toml and each drawn cell's configuration, at commit 05d78d0. The channel's run ended SIGNOFF OPEN (signoff 1.6c). The plots and the baseline figures add short `signoff sim` runs that `make datasheet` makes, each named under its plot. Each figure is tagged with what made it:
 
-- extracted channel: the whole channel from the flat extraction of its drawn top level over the five drawn blocks. The top level's wiring adds 7.4 fF on `in` and 4.4 fF on `out`, beyond what the blocks' own extractions carry.
+- extracted channel: the whole channel from the flat extraction of its drawn top level over the five drawn blocks. The top level's wiring adds 8.2 fF on `in` and 4.4 fF on `out`, beyond what the blocks' own extractions carry.
 - extracted: one drawn cell alone (a block, or the channel in its own configuration), from its extracted layout.
 - model: the Python noise-and-error model (`azul/model.py`), whose parameters come from simulations of the blocks alone at the same corner, drawn blocks from their extracted layouts.
 
@@ -79,29 +79,40 @@ The rows of the specification and the channel's own rows, at every corner at whi
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| jitter at 2 fC (estimate) | ≤ 100 ps | 69.5 | 60.0 | 85.1 | extracted channel | met |
-| charge gain at 2 fC | ≥ 50 mV/fC | 90.2 | 78.0 | 102.0 | extracted channel | met |
-| CSA phase margin, 50 fF of sensor | ≥ 60° | 80.2 | 81.7 | 79.0 | extracted channel | met |
-| CSA phase margin, 150 fF of sensor | ≥ 60° | 77.9 | 79.5 | 76.7 | extracted channel | met |
-| baseline shift, 0 to 15 nA | ≤ 5 mV | 0.295 | 0.232 | 0.366 | extracted channel | met |
-| return after 2 fC with 15 nA | ≤ 400 ns | 141.7 | 155.2 | 130.3 | extracted channel | met |
-| dispersion before trim, σ of 30 samples | ≤ 300 e- | 241.7 | – | – | extracted channel | met |
-| power | ≤ 40 µW | 38.1 | – | – | extracted channel | met |
-| trim step | 120 to 150 e- | 126.4 to 128.4 | – | – | extracted channel | met |
-| trim span, each direction | ≥ 900 e- | 952.4, 953.6 | – | – | extracted channel | met |
-| linearity to 10 fC | ≤ 2 % | – | 0.354 | – | extracted channel | met |
+| jitter at 2 fC (estimate) | ≤ 100 ps | 71.2 | 57.8 | 88.0 | extracted channel | met |
+| charge gain at 2 fC | ≥ 50 mV/fC | 92.5 | 79.9 | 105.3 | extracted channel | met |
+| CSA phase margin, 50 fF of sensor | ≥ 60° | 79.1 | 81.0 | 77.1 | extracted channel | met |
+| CSA phase margin, 150 fF of sensor | ≥ 60° | 75.6 | 78.1 | 73.1 | extracted channel | met |
+| baseline shift, 0 to 15 nA | ≤ 5 mV | 0.295 | 0.233 | 0.366 | extracted channel | met |
+| return after 2 fC with 15 nA | ≤ 400 ns | 139.8 | 153.8 | 128.2 | extracted channel | met |
+| dispersion before trim, σ of 30 samples | ≤ 300 e- | 229.6 | – | – | extracted channel | met |
+| power | ≤ 40 µW | 35.3 | – | – | extracted channel | met |
+| trim step | 120 to 150 e- | 123.9 to 125.9 | – | – | extracted channel | met |
+| trim span, each direction | ≥ 900 e- | 935.8, 936.4 | – | – | extracted channel | met |
+| linearity to 10 fC | ≤ 2 % | – | 0.304 | – | extracted channel | met |
 | channel with hit and test charge | 2 edges | 2 | – | – | extracted channel | met |
 | channel with one 2 fC hit | 1 edge | 1 | 1 | 1 | extracted channel | met |
-| leakage loop phase margin, no leakage | ≥ 60° | 86.8 | 87.1 | 86.8 | extracted channel | met |
-| leakage loop phase margin, 15 nA of leakage | ≥ 60° | 86.7 | 86.8 | 86.8 | extracted channel | met |
+| leakage loop phase margin, no leakage | ≥ 60° | 86.8 | 87.1 | 86.9 | extracted channel | met |
+| leakage loop phase margin, 15 nA of leakage | ≥ 60° | 86.7 | 86.9 | 86.8 | extracted channel | met |
 | start-up with 15 nA | ≤ 100 µs | 64.7 | 67.6 | 60.6 | extracted channel | met |
-| model agreement, jitter at 2 fC | ≤ 20 % | 8.81 | 9.95 | 10.1 | model against extracted channel | met |
-| time walk 1 to 10 fC (stretch) | ≤ 2 ns | 28.5 | 36.7 | 21.1 | model | not met |
-| dispersion after trim, σ of 30 samples (stretch) | ≤ 80 e- | 37.8 | – | – | extracted channel, codes from the model | met |
+| model agreement, jitter at 2 fC | ≤ 20 % | 7.30 | 9.10 | 8.92 | model against extracted channel | met |
+| time walk 1 to 10 fC (stretch) | ≤ 2 ns | 28.6 | 36.3 | 21.2 | model | not met |
+| dispersion after trim, σ of 30 samples (stretch) | ≤ 80 e- | 33.6 | – | – | extracted channel, codes from the model | met |
 | channel with one hit, 1 fC (own row) | 1 edge | 1 | 1 | 1 | extracted channel | met |
 | channel with one hit, 2 fC (own row) | 1 edge | 1 | 1 | 1 | extracted channel | met |
 | channel with one hit, 10 fC (own row) | 1 edge | 1 | 1 | 1 | extracted channel | met |
 | no edge after the injector's falling edge at 10 fC (own row) | 0 edges | 0 | 0 | 0 | extracted channel | met |
+| load margin (own row) | ≥ 40 mV | 92.0 | 60.0 | 110.9 | extracted channel | met |
+| hole charge, -2 fC (own row) | 0 edges | 0 | 0 | 1 | extracted channel | not met, pending |
+| hole charge, -10 fC (own row) | 0 edges | 1 | 1 | 1 | extracted channel | not met, pending |
+
+These rows are not met and are listed in `signoff/pending`:
+
+- hole_charge: unmet, with the circuit as it stands: a hit of hole polarity of -10 fC fires hit at every corner and one of -2 fC at fast (overshoot above the baseline 90, 89 and 106 mV at -10 fC and 39, 33 and 55 mV at -2 fC, typical, slow and fast, extracted channel); out falls to the rail, the Krummenacher pair's common source follows it down, and while the tail recharges it MB returns less than ML sinks, so out runs past its baseline; a limit on MA's current met -10 fC on the schematic but its ratio scatters across the narrow window between an overshoot and a channel stuck at the rail, and a smaller pair met -2 fC but broke the dispersion row, so neither is built (doc/failures.md, Hole charge)
+
+The channel's run failed this item:
+
+- spec: hole_charge: 1 edges (at least 0, at most 0) at typical qhit=-10f; 6 values from 0 to 1, 4 outside
 
 ### Drawn cells
 
@@ -109,18 +120,18 @@ Each drawn block, and the channel's top level, has its own configuration in `sig
 
 | Cell | Area (µm²) | Wiring (fF) | DRC | LVS | Verdict |
 |---|---|---|---|---|---|
-| `csa_amp` | 1829 | 271 | clean | 58 devices and 5 ports match | PASS |
+| `csa_amp` | 2085 | 295 | clean | 50 devices and 5 ports match | PASS |
 | `csa_feedback` | 2400 | 324 | clean | 29 devices and 8 ports match | PASS |
-| `discriminator` | 1049 | 129 | clean | 19 devices and 8 ports match; 153 devices and 9 ports match | PASS |
+| `discriminator` | 1049 | 134 | clean | 27 devices and 8 ports match; 153 devices and 9 ports match | PASS |
 | `injector` | 1211 | 171 | clean | 47 devices and 6 ports match | PASS |
 | `trim_dac` | 7675 | 1018 | clean | 153 devices and 9 ports match | PASS |
-| `channel` | 22772 | 2020 | clean | 306 devices and 16 ports match | PASS |
+| `channel` | 23806 | 2054 | clean | 306 devices and 16 ports match | PASS |
 
 | Cell | Own row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|---|
-| `csa_amp` | open-loop unity-gain frequency, 80 fF on out | ≥ 400 MHz | 504.0 | 533.4 | 458.2 | extracted | met |
+| `csa_amp` | open-loop unity-gain frequency, 80 fF on out | ≥ 400 MHz | 511.8 | 574.9 | 458.2 | extracted | met |
 | `csa_feedback` | return current after a large hit | 20 to 40 nA | 27.7 | 26.9 | 28.4 | extracted | met |
-| `discriminator` | delay at 30 mV of overdrive | ≤ 60 ns | 50.3 | 59.1 | 40.0 | extracted | met |
+| `discriminator` | delay at 30 mV of overdrive | ≤ 60 ns | 51.0 | 58.7 | 40.8 | extracted | met |
 | `injector` | test charge at vinj = 0.2 V | 1.55 to 2.7 fC | 2.13 | 2.56 | 1.77 | extracted | met |
 | `trim_dac` | trim dac inl | ≤ 0.5 LSB | 0.00102 | 0.00184 | 0.00021 | extracted | met |
 | `channel` | hit and test charge | 2 edges | 2 | 2 | 2 | extracted | met |
@@ -131,18 +142,18 @@ Jitter is an estimate. ngspice's devices are silent in a transient, so we take t
 
 | Corner | Transistor noise (mV rms) | Transistor slope (mV/ns) | Transistor jitter (ps) | Model noise (mV rms) | Model slope (mV/ns) | Model jitter (ps) | Agreement (%) |
 |---|---|---|---|---|---|---|---|
-| typical | 1.98 | 28.5 | 69.5 | 2.06 | 27.2 | 75.7 | 8.8 |
-| slow | 1.63 | 27.2 | 60.0 | 1.72 | 26.1 | 66.0 | 9.9 |
-| fast | 2.37 | 27.8 | 85.1 | 2.47 | 26.4 | 93.7 | 10.1 |
+| typical | 2.05 | 28.8 | 71.2 | 2.11 | 27.6 | 76.4 | 7.3 |
+| slow | 1.68 | 29.1 | 57.8 | 1.76 | 28.0 | 63.0 | 9.1 |
+| fast | 2.46 | 27.9 | 88.0 | 2.54 | 26.5 | 95.9 | 8.9 |
 
 Against charge, at typical, the estimate falls as the slope at the threshold grows. The threshold stays at 2,000 e-. The transistor point at 2 fC is the run's own, and those at 1, 5 and 10 fC come from the jitter bench run again at each charge by `make datasheet`. The specification's jitter row applies at 2 fC alone.
 
 | Charge (fC) | Transistor, extracted channel (ps) | Model (ps) |
 |---|---|---|
-| 1 | 157.3 | 170.3 |
-| 2 | 69.5 | 75.7 |
-| 5 | 36.2 | 39.3 |
-| 10 | 28.9 | 29.4 |
+| 1 | 159.0 | 171.5 |
+| 2 | 71.2 | 76.4 |
+| 5 | 37.2 | 39.7 |
+| 10 | 29.8 | 29.8 |
 
 ![Jitter against charge](datasheet/jitter.png)
 
@@ -152,11 +163,11 @@ The channel is specified on 50 to 150 fF of sensor, while the jitter row holds a
 
 | Sensor (fF) | Typical (ps) | Slow (ps) | Fast (ps) | Source |
 |---|---|---|---|---|
-| 50 | 50.9 | 45.8 | 59.8 | extracted channel |
-| 100 | 69.5 | 60.0 | 85.1 | extracted channel |
-| 150 | 91.9 | 77.4 | 113.3 | extracted channel |
+| 50 | 51.6 | 43.8 | 61.6 | extracted channel |
+| 100 | 71.2 | 57.8 | 88.0 | extracted channel |
+| 150 | 94.0 | 75.0 | 117.9 | extracted channel |
 
-From 50 to 150 fF at typical the noise at `out` goes from 1.90 to 2.06 mV rms and the slope at the threshold from 37.2 to 22.4 mV/ns.
+From 50 to 150 fF at typical the noise at `out` goes from 1.94 to 2.15 mV rms and the slope at the threshold from 37.7 to 22.9 mV/ns.
 
 Made by `make datasheet` with `signoff sim signoff/azul.toml jitter --corner typical,slow,fast --at csens=50f,100f,150f`.
 
@@ -164,12 +175,12 @@ The noise at `out` comes from these groups of devices (mV rms, transistor and mo
 
 | Group | Typical transistor | Typical model | Slow transistor | Slow model | Fast transistor | Fast model |
 |---|---|---|---|---|---|---|
-| ML | 1.35 | 1.41 | 1.13 | 1.21 | 1.58 | 1.68 |
-| Krummenacher, rest | 0.90 | 0.94 | 0.73 | 0.78 | 1.10 | 1.16 |
-| CSA input device | 0.91 | 0.95 | 0.75 | 0.78 | 1.07 | 1.12 |
-| CSA load copies | 0.53 | 0.53 | 0.39 | 0.39 | 0.69 | 0.69 |
-| cascodes and bias | 0.39 | 0.39 | 0.35 | 0.35 | 0.48 | 0.46 |
-| other blocks | 0.13 | 0.07 | 0.12 | 0.06 | 0.14 | 0.07 |
+| ML | 1.38 | 1.43 | 1.15 | 1.22 | 1.63 | 1.71 |
+| Krummenacher, rest | 0.91 | 0.95 | 0.74 | 0.79 | 1.13 | 1.18 |
+| CSA input device | 0.94 | 0.97 | 0.77 | 0.79 | 1.11 | 1.15 |
+| CSA load copies | 0.64 | 0.64 | 0.49 | 0.49 | 0.80 | 0.80 |
+| cascodes and bias | 0.37 | 0.37 | 0.32 | 0.33 | 0.43 | 0.42 |
+| other blocks | 0.13 | 0.07 | 0.12 | 0.07 | 0.14 | 0.07 |
 
 ![Noise at out by group](datasheet/noise.png)
 
@@ -181,12 +192,12 @@ The model (`azul/model.py`) treats the CSA as three nodes (`in`, `out` and the K
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| ENC (e- rms) | 137 | 133 | 143 |
-| charge gain (mV/fC) | 93.8 | 80.7 | 108.2 |
-| noise at `out` (mV rms) | 2.06 | 1.72 | 2.47 |
-| slope at the threshold, 2 fC (mV/ns) | 27.2 | 26.1 | 26.4 |
-| jitter at 2 fC, estimate (ps) | 75.7 | 66.0 | 93.7 |
-| time walk 1 to 10 fC (ns) | 28.5 | 36.7 | 21.1 |
+| ENC (e- rms) | 138 | 134 | 143 |
+| charge gain (mV/fC) | 95.5 | 82.4 | 110.8 |
+| noise at `out` (mV rms) | 2.11 | 1.76 | 2.54 |
+| slope at the threshold, 2 fC (mV/ns) | 27.6 | 28.0 | 26.5 |
+| jitter at 2 fC, estimate (ps) | 76.4 | 63.0 | 95.9 |
+| time walk 1 to 10 fC (ns) | 28.6 | 36.3 | 21.2 |
 
 ![Time walk](datasheet/walk.png)
 
@@ -194,13 +205,13 @@ Made by `make datasheet`: `model.edge_time` for each charge, from the model's pa
 
 ## Baseline after a hit
 
-Once the Krummenacher network has returned the charge of a hit, the output dips below its baseline, because the leakage loop's integrating node has moved and takes time to come back. After a 10 fC hit on the extracted channel at typical, the output goes down to 8.6 mV below its baseline and stays more than 1 mV low for 8.5 µs (8.3 µs at slow and 8.5 µs at fast). At the bottom of the dip a second hit needs about 597 e- more to reach the threshold. After 1 and 2 fC at typical the dip is 3.2 and 3.4 mV deep and lasts 0.11 and 2.56 µs. The model puts the dip after 10 fC at 9.2 mV for 8.7 µs at typical.
+Once the Krummenacher network has returned the charge of a hit, the output dips below its baseline, because the leakage loop's integrating node has moved and takes time to come back. After a 10 fC hit on the extracted channel at typical, the output goes down to 8.5 mV below its baseline and stays more than 1 mV low for 8.5 µs (8.3 µs at slow and 8.5 µs at fast). At the bottom of the dip a second hit needs about 575 e- more to reach the threshold. After 1 and 2 fC at typical the dip is 3.3 and 3.5 mV deep and lasts 0.11 and 2.57 µs. The model puts the dip after 10 fC at 9.2 mV for 8.7 µs at typical.
 
 | Figure | Source | Typical | Slow | Fast |
 |---|---|---|---|---|
-| peak at 10 fC (mV) | extracted channel | 836 | 732 | 938 |
-| depth below the baseline after 10 fC (mV) | extracted channel | 8.6 | 10.9 | 8.1 |
-| time more than 1 mV low after 10 fC (µs) | extracted channel | 8.54 | 8.33 | 8.51 |
+| peak at 10 fC (mV) | extracted channel | 858 | 753 | 965 |
+| depth below the baseline after 10 fC (mV) | extracted channel | 8.5 | 10.9 | 8.0 |
+| time more than 1 mV low after 10 fC (µs) | extracted channel | 8.54 | 8.34 | 8.52 |
 | depth below the baseline after 10 fC (mV) | model | 9.2 | 9.5 | 8.8 |
 | time constant of its return (µs) | model | 3.94 | 3.80 | 4.00 |
 | time more than 1 mV low after 10 fC (µs) | model | 8.74 | 8.55 | 8.70 |
@@ -211,13 +222,13 @@ Made by `make datasheet` from `signoff sim signoff/azul.toml response --corner t
 
 ## Trim
 
-Each code step moves the threshold by 126 to 128 e- at typical, and the end codes lie 954 e- below and 952 e- above mid-scale (the mean of codes 7 and 8). A higher code raises the threshold. The trimdac bench finds the trip point of each code and turns it into electrons at the channel's gain of 90.2 mV/fC.
+Each code step moves the threshold by 124 to 126 e- at typical, and the end codes lie 936 e- below and 936 e- above mid-scale (the mean of codes 7 and 8). A higher code raises the threshold. The trimdac bench finds the trip point of each code and turns it into electrons at the channel's gain of 92.5 mV/fC.
 
 ![Threshold against trim code](datasheet/trim.png)
 
 Made by `make datasheet` from the trimdac bench of the run (extracted channel).
 
-Over 30 mismatch samples at typical, the threshold offset has a σ of 242 e- before trim (mean -73 e-). The trim bench then sets each sample's code by the model's trim search, in 1 to 3 trials a sample, and the σ after trim is 38 e- (mean 1 e-), with codes from 5 to 12.
+Over 30 mismatch samples at typical, the threshold offset has a σ of 230 e- before trim (mean -115 e-). The trim bench then sets each sample's code by the model's trim search, in 1 to 3 trials a sample, and the σ after trim is 34 e- (mean 7 e-), with codes from 4 to 12.
 
 ![Dispersion before and after trim](datasheet/dispersion.png)
 

@@ -227,3 +227,7 @@ Four fixes were run on the schematic (`signoff sim signoff/azul.toml hole --at q
 4. A second feedback capacitor switched in by a diode for negative excursions (40 fF): −2 fC 3.5 to 15 mV, but the gain fell 7 %. Holding MB's gate on a high-value element so that it follows the common source (ideal, 100 GΩ) gave 17 and 24 mV at −2 fC, but the kit's junction leakage pulled a pseudo-resistor's node to a rail (both polarities tried), so no real hold was found.
 
 None of these went into the channel. The `hole_charge` row and its bench stay, and the row is on the pending list with its figures.
+
+## Linearity at the crossings after the load was saturated
+
+With the load's copies saturated, `make corners` at 05d78d0 gave a 10 fC linearity of 1.40 % at ss, −20 °C, 1.62 V with low passives and 1.62 % at ff, 70 °C, 1.62 V with low passives, against 0.62 % before and the 1 % we aim for at the crossings. The row binds at slow alone, where it reads 0.30 %. A copy now keeps 193 to 268 mV across itself, 60 to 111 mV above its V_DSAT where 40 mV would do, and the output's swing loses that. A `vcp` set closer to the 40 mV margin was not run.
