@@ -23,7 +23,7 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY13
 
 ## Results
 
-The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit 05d78d0 with an empty HOME (13 min 27 s for the whole of CI on eight cores). That run simulates the whole channel from the flat extraction of its drawn top level over the five drawn blocks, and such a row is tagged "extracted channel" below. The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The channel's configuration ended SIGNOFF OPEN: every row is met but the project's own `hole_charge`, which is on the pending list, and the stretch row on time walk is printed as unmet. Every drawn cell's configuration ended SIGNOFF PASS, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
+The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit 05d78d0 with an empty HOME (13 min 27 s for the whole of CI on eight cores). The last `.ci/run`, in a clean clone at commit e5f7357, which changed only these records and the pending list, exited 0 in 14 min 27 s with every figure identical. That run simulates the whole channel from the flat extraction of its drawn top level over the five drawn blocks, and such a row is tagged "extracted channel" below. The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The channel's configuration ended SIGNOFF OPEN: every row is met but the project's own `hole_charge`, which is on the pending list, and the stretch row on time walk is printed as unmet. Every drawn cell's configuration ended SIGNOFF PASS, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ make model CORNER=typical   # the block simulations and the model at one corner,
 make corners JOBS=8   # every bench that a row uses at the three corners, the 30 mismatch samples and the crossing corners, into doc/corners.md
 ```
 
-Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took 15 minutes with eight jobs on the drawn channel. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds short `signoff sim` runs of the response bench, which `signoff run` skips because no row uses it, of the jitter bench at 1, 5 and 10 fC, and of the jitter bench on 50, 100 and 150 fF of sensor at every corner. `make model` prints the model's parameters, its ENC and noise by group, jitter and edge time against charge, the baseline after 10 fC and the trim search of every sample. Both run outside CI, which keeps under its 30 minutes without them. In the clean clone of the CI run at 05d78d0, `make datasheet JOBS=4` took 5 min 39 s while `make corners JOBS=4` shared the machine, and `doc/datasheet.md` is the page that it wrote there. `make model` was not run on the drawn channel. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
+Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took 30 minutes with four jobs on the drawn channel. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds short `signoff sim` runs of the response bench, which `signoff run` skips because no row uses it, of the jitter bench at 1, 5 and 10 fC, and of the jitter bench on 50, 100 and 150 fF of sensor at every corner. `make model` prints the model's parameters, its ENC and noise by group, jitter and edge time against charge, the baseline after 10 fC and the trim search of every sample. Both run outside CI, which keeps under its 30 minutes without them. In the clean clone of the CI run at 05d78d0, `make datasheet JOBS=4` took 5 min 39 s while `make corners JOBS=4` shared the machine, and `doc/datasheet.md` is the page that it wrote there. `make model` was not run on the drawn channel. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
 
 The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2 V) of electron polarity on `in`, and its falling edge takes the charge back slowly, as a few nA over about 2 µs. `inj` must therefore stay low for at least 4 µs before the next test charge.
 
