@@ -125,14 +125,12 @@ def opposite(folder):
 def hole(folder):
     """Edges, the largest excursion above the baseline and the settling time
     after a hit of hole polarity."""
-    times = hit_edges(folder)
+    edges(folder)
     time, out = measure.read_columns(folder / "out.txt", 2)
     base = read_value(folder / "levels.txt", "base")
     start = read_value(folder / "levels.txt", "thit")
-    print_edge_times(times)
     print(f"overshoot_mv = {measure.peak_after(time, out, base, start) * 1e3:.4g}")
     print(f"settle_us = {measure.settle_time(time, out, base, 5e-3, start) * 1e6:.4g}")
-    print(f"edges = {len(times)}")
 
 
 def recovery(folder):

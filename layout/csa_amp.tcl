@@ -417,7 +417,7 @@ draw::path m3 0.38 $t_vbp_raw $track_vbp_raw $t_vbp_raw $yd_row
 tap_col Xfilter_ra 1 $yra
 draw::hwire m2 [draw::sd Xfilter_ra 1] $t_vbp_raw $yra 0.3
 draw::via via2 $t_vbp_raw $yra
-set xdiode_pad [expr {([lindex [draw::gate Xload_diode_2 top] 0 0] + [lindex [draw::gate Xload_diode_2 top] 0 2]) / 2.0}]
+set xdiode_pad [lindex [draw::pad Xload_diode_2 top 0] 0]
 stack $xdiode_pad $yd_row 1 3
 draw::path m3 0.38 $xdiode_pad $yd_row $t_vbp_raw $yd_row
 draw::via via3 $t_vbp_raw $yd_row
@@ -441,7 +441,7 @@ draw::path m3 0.38 $t_vcp_raw $track_vcp_raw $t_vcp_raw $yg2
 diode Xreplica_casp_2 1
 set pad [lindex [draw::gate Xreplica_casp_2 bot] 0]
 set xsd [draw::sd Xsrc_vcn 1]
-set xsv [expr {([lindex [draw::gate Xsrc_vcn top] 0 0] + [lindex [draw::gate Xsrc_vcn top] 0 2]) / 2.0}]
+set xsv [lindex [draw::pad Xsrc_vcn top 0] 0]
 set xvd [expr {($xsv + $xsd) / 2.0}]
 set yvd [expr {[lindex $pad 1] + 0.085}]
 set below [lindex [draw::gate Xreplica_casp_1 top] 0]
@@ -535,7 +535,7 @@ foreach {upper lower} {Xreplica_load Xreplica_casp_1 Xreplica_casp_1 Xreplica_ca
 
 # replica load gate onto vbp
 set pad [lindex [draw::gate Xreplica_load bot] 0]
-set xrp [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
+set xrp [lindex [draw::pad Xreplica_load bot 0] 0]
 set yrp [expr {[lindex $pad 1] + 0.085}]
 draw::path m4 0.38 $xfc_pad $yvbp $xrp $yvbp
 if {abs($yrp - $yvbp) > 0.01} { draw::path m4 0.38 $xrp $yvbp $xrp $yrp }

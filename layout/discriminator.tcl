@@ -195,15 +195,17 @@ draw::hwire m2 $refgatex $sinkx $floory 0.3
 # so it takes its own cell at the end of the row.
 set ty 14.3
 draw::device $pfet tail 0 $ty w 5 l 2 nf 17 guard 1
-draw::device $pfet Xload 40.07 $ty w 5 l 1 nf 1 guard 1
-draw::device $pfet Xinvp 43.0 $ty w 0.84 l 0.15 nf 1 guard 1
+set tail_right [lindex [draw::bbox tail] 2]
+draw::device $pfet Xload $tail_right $ty w 5 l 1 nf 1 guard 1
+set xinvp [expr {$tail_right + 2.93}]
+draw::device $pfet Xinvp $xinvp $ty w 0.84 l 0.15 nf 1 guard 1
 lassign [draw::bbox Xinvp] x1 y1 x2 y2
-draw::rect nwell 42.46 [expr {$y1 - 0.265}] 43.04 [expr {$y2 + 0.265}]
-draw::lijoin 42.5 [expr {$y1 + 0.8}] 43.0 [expr {$y1 + 1.2}]
+draw::rect nwell [expr {$xinvp - 0.54}] [expr {$y1 - 0.265}] [expr {$xinvp + 0.04}] [expr {$y2 + 0.265}]
+draw::lijoin [expr {$xinvp - 0.5}] [expr {$y1 + 0.8}] $xinvp [expr {$y1 + 1.2}]
 set ttop [lindex [draw::bbox tail] 3]
 
 # vdd rail on the top ring
-draw::hwire m1 0 39.79 $ttop 0.29
+draw::hwire m1 0 [expr {$tail_right - 0.28}] $ttop 0.29
 for {set j 0} {$j < 18} {incr j} { draw::via mcon [draw::sd tail $j] $ttop }
 
 # dummy gates on vdd
@@ -303,10 +305,10 @@ draw::via via1 $invpx $pgatey
 padmetal Xinvp top 0 0.07
 
 # inverter supply
-draw::toring Xinvp 0 43.0
+draw::toring Xinvp 0 $xinvp
 
 # hit
-set hitx 45.29
+set hitx [expr {$xinvp + 2.29}]
 set hity [draw::midy Xinvn]
 set hittop [draw::midy Xinvp]
 draw::via via1 [draw::sd Xinvn 1] $hity
