@@ -23,7 +23,7 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel on SKY13
 
 ## Results
 
-The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit 05d78d0 with an empty HOME (13 min 27 s for the whole of CI on eight cores). The last `.ci/run`, in a clean clone at commit e5f7357, which changed only these records and the pending list, exited 0 in 14 min 27 s with every figure identical. That run simulates the whole channel from the flat extraction of its drawn top level over the five drawn blocks, and such a row is tagged "extracted channel" below. The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The channel's configuration ended SIGNOFF OPEN: every row is met but the project's own `hole_charge`, which is on the pending list, and the stretch row on time walk is printed as unmet. Every drawn cell's configuration ended SIGNOFF PASS, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
+The figures below come from the `signoff run signoff/azul.toml` of the test command, run by `.ci/run` in a clean clone at commit 05d78d0 with an empty HOME (13 min 27 s for the whole of CI on eight cores). The last `.ci/run`, in a clean clone at commit 86b179b, after these records and a review that left every layout unchanged under XOR, exited 0 in 14 min 28 s with every figure identical. That run simulates the whole channel from the flat extraction of its drawn top level over the five drawn blocks, and such a row is tagged "extracted channel" below. The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -20 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). The channel's configuration ended SIGNOFF OPEN: every row is met but the project's own `hole_charge`, which is on the pending list, and the stretch row on time walk is printed as unmet. Every drawn cell's configuration ended SIGNOFF PASS, and the three planted faults were caught. The datasheet, `doc/datasheet.md`, holds the same rows with the model's figures, the main curves and the baseline after a hit, and says which run made each figure. Jitter is an estimate: the rms noise at `out` from `.noise` (1 kHz to 10 GHz) over the slope of the transient at the threshold crossing.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
