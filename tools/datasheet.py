@@ -630,7 +630,8 @@ PORTS = [
      "at the pin"),
     ("`vinj`", "voltage in", "0.2 V for 2 fC", "test-charge amplitude (Cinj·vinj), up to 1.0 V, through 10 kΩ"),
     ("`inj`", "digital in", "CMOS", "rising edge injects the test charge, and it must stay low for 4 µs or "
-     "more between test charges"),
+     "more between test charges. While the charge returns, `out` sits below its baseline, so a sensor hit in "
+     "the 4 µs after `inj` falls meets a higher threshold"),
     ("`trim0` to `trim3`", "digital in", "CMOS", "trim code with `trim0` as the least significant bit, 8 at mid-scale"),
     ("`ibias_csa`", "current in", "0.2 µA", "CSA bias"),
     ("`ibias_krum`", "current in", "0.2 µA", "Krummenacher and injector bias"),
@@ -858,7 +859,10 @@ def write_datasheet(data, curves, groups, args):
              "A dash marks a corner at which a row is not run, because the specification names fewer corners "
              "(the reasons are in `signoff/azul.limits.toml`), and a row over mismatch samples is run at "
              "typical. A status is signoff's, over all corners of the row.", "",
-             results_table(data["rows"], corners), ""]
+             results_table(data["rows"], corners), "",
+             "The return figures are measured with the threshold out of reach, where the discriminator does not "
+             "fire; at the working threshold its kick deepens the undershoot after the return, and at slow the "
+             "output then settles within 5 mV later than the figure given.", ""]
     if data["pending"]:
         text += ["These rows are not met and are listed in `signoff/pending`:", ""]
         text += [f"- {name}: {reason}" for name, reason in data["pending"]] + [""]
@@ -983,7 +987,9 @@ def write_datasheet(data, curves, groups, args):
              "and lasts "
              f"{small['1f']['baseline_low_us']:.2f} and {small['2f']['baseline_low_us']:.2f} µs. The model puts "
              f"the dip after 10 fC at {abs(model_data[typical]['baseline_low_mv']):.1f} mV for "
-             f"{model_data[typical]['baseline_low_us']:.1f} µs at {typical}.", "",
+             f"{model_data[typical]['baseline_low_us']:.1f} µs at {typical}. The transistor figures of this "
+             "section are taken with the threshold out of reach, where the discriminator does not fire; in use "
+             "the discriminator's kick makes the dip after a small hit somewhat deeper.", "",
              markdown_table(["Figure", "Source"] + heads, baseline_rows), "",
              f"![CSA output after a hit]({plots}/response.png)", "",
              "Made by `make datasheet` from `signoff sim signoff/azul.toml response --corner typical "

@@ -49,6 +49,8 @@ The figures below come from the `signoff run signoff/azul.toml` of the test comm
 | time walk 1 to 10 fC (stretch) | ≤ 2 ns | 28.6 | 36.3 | 21.2 | model | not met, pending |
 | dispersion after trim, 30 samples (stretch) | ≤ 80 e- rms | 33.6 |  |  | extracted channel, codes from the model | met |
 
+The return figures are measured with the threshold out of reach, where the discriminator does not fire; at the working threshold its kick deepens the undershoot after the return, and at slow the output then settles within 5 mV later than the figure given.
+
 The jitter bench also prints where the noise at `out` comes from. At fast, of 2.46 mV in all (over 27.9 mV/ns), ML gives 1.63 mV, the rest of the Krummenacher network 1.13 mV, the input device 1.11 mV, the CSA load copies 0.80 mV and the cascodes with their bias 0.43 mV. The load's share was 0.69 mV while its copies sat in triode, because a copy in triode sends part of its noise current back to vdd, and saturating them raised it. The devices are grouped by the nets on their terminals, because the flat extraction numbers them.
 
 The same rows at the three corners, and at four crossing corners (ss at -20 °C and ff at 70 °C, each at 1.62 or 1.98 V, with the passives crossed), are in `doc/corners.md`, from `make corners JOBS=4` in the clean clone of the CI run at 05d78d0 (54 runs in 29.6 min, none failed). Every locked row holds at the crossings where it binds, the stretch row on time walk and the project's `hole_charge` aside. The 10 fC linearity is 1.40 % at ss, -20 °C, 1.62 V with low passives and 1.62 % at ff, 70 °C, 1.62 V with low passives, above the 1 % that we aim for at the crossings (it was 0.62 % and is on the pending list): the load, now saturated, keeps more across itself (V_SD 193 mV at slow, against 78 mV in triode) and takes that from the output's headroom. The trim steps follow the charge gain, from 101 to 152 e- over the crossings, while the specification sets them at typical alone.
@@ -66,7 +68,7 @@ The noise-and-error model (`azul/model.py`, described in `doc/model.md`) predict
 | depth below the baseline after 10 fC (mV) | 9.2 | 9.5 | 8.8 |
 | time more than 1 mV low after 10 fC (µs) | 8.7 | 8.6 | 8.7 |
 
-The time walk misses its 2 ns stretch row by far. A 1 fC hit crosses the threshold slowly and leaves the discriminator little overdrive, and with the drawn trim DAC on its load the discriminator needs 41 to 59 ns to answer 30 mV of overdrive (its block row), so the edge of a 1 fC hit comes 21 to 37 ns after that of a 10 fC hit. A constant-fraction or time-over-threshold correction is later work. After a 10 fC hit the output sits about 9 mV low for 8 to 9 µs (the transistor figures are in the datasheet), because the leakage loop's integrating node has to recover, so a second hit at the bottom of that dip needs about 600 e- more to fire.
+The time walk misses its 2 ns stretch row by far. A 1 fC hit crosses the threshold slowly and leaves the discriminator little overdrive, and with the drawn trim DAC on its load the discriminator needs 41 to 59 ns to answer 30 mV of overdrive (its block row), so the model puts the edge of a 1 fC hit 21 to 37 ns after that of a 10 fC hit, and its edge times are not compared with the transistors. A constant-fraction or time-over-threshold correction is later work. After a 10 fC hit the output sits about 9 mV low for 8 to 9 µs (the transistor figures are in the datasheet), because the leakage loop's integrating node has to recover, so a second hit at the bottom of that dip needs about 600 e- more to fire.
 
 The `trim` bench chooses each mismatch sample's code with the model. It measures the sample's offset at code 8, takes the code that the model's table of the DAC (from the `trim_dac` deck on the nominal blocks) says cancels it, and measures again, in at most three trials. The planted fault `double_feedback_capacitor` draws Cf twice as large in the schematic and the layout alike, and the slow corner's gain then falls below 50 mV/fC. The model bench predicts it from the feedback block alone (44.4 mV/fC at slow against 45.1 mV/fC from the transistors, in a run of the patched tree by `signoff sim`).
 
@@ -114,7 +116,7 @@ make corners JOBS=8   # every bench that a row uses at the three corners, the 30
 
 Each makes a Python virtual environment in `.venv` first (numpy, scipy, matplotlib and pytest). The layout needs Magic, Netgen and KLayout, and `make pictures` the Python that carries KLayout's module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`). `make corners` runs outside CI and took 30 minutes with four jobs on the drawn channel. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the runs in `build/signoff`, and runs `make test` first when there is none. It adds short `signoff sim` runs of the response bench, which `signoff run` skips because no row uses it, of the jitter bench at 1, 5 and 10 fC, and of the jitter bench on 50, 100 and 150 fF of sensor at every corner. `make model` prints the model's parameters, its ENC and noise by group, jitter and edge time against charge, the baseline after 10 fC and the trim search of every sample. Both run outside CI, which keeps under its 30 minutes without them. In the clean clone of the CI run at 05d78d0, `make datasheet JOBS=4` took 5 min 39 s while `make corners JOBS=4` shared the machine, and `doc/datasheet.md` is the page that it wrote there. `make model` was not run on the drawn channel. While designing, one bench runs at one corner with `signoff sim signoff/azul.toml BENCH --corner typical`.
 
-The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2 V) of electron polarity on `in`, and its falling edge takes the charge back slowly, as a few nA over about 2 µs. `inj` must therefore stay low for at least 4 µs before the next test charge.
+The test charge comes from `inj`: its rising edge puts `Cinj·vinj` (2 fC at 0.2 V) of electron polarity on `in`, and its falling edge takes the charge back slowly, as a few nA over about 2 µs. `inj` must therefore stay low for at least 4 µs before the next test charge. While the charge returns, `out` sits below its baseline, so a sensor hit in the 4 µs after `inj` falls meets a higher threshold.
 
 ## Files
 

@@ -32,7 +32,7 @@ azul-tock is the timing front-end channel of a 3D-sensor tracking pixel, on SKY1
 | `vbl` | voltage in | 0.40 V | baseline of the CSA output, from a source through 10 kΩ with 1 pF at the pin |
 | `vth` | voltage in | `vbl` plus 2,000 e- times the gain | threshold, from a source through 10 kΩ with 1 pF at the pin |
 | `vinj` | voltage in | 0.2 V for 2 fC | test-charge amplitude (Cinj·vinj), up to 1.0 V, through 10 kΩ |
-| `inj` | digital in | CMOS | rising edge injects the test charge, and it must stay low for 4 µs or more between test charges |
+| `inj` | digital in | CMOS | rising edge injects the test charge, and it must stay low for 4 µs or more between test charges. While the charge returns, `out` sits below its baseline, so a sensor hit in the 4 µs after `inj` falls meets a higher threshold |
 | `trim0` to `trim3` | digital in | CMOS | trim code with `trim0` as the least significant bit, 8 at mid-scale |
 | `ibias_csa` | current in | 0.2 µA | CSA bias |
 | `ibias_krum` | current in | 0.2 µA | Krummenacher and injector bias |
@@ -105,6 +105,8 @@ The rows of the specification and the channel's own rows, at every corner at whi
 | load margin (own row) | ≥ 40 mV | 92.0 | 60.0 | 110.9 | extracted channel | met |
 | hole charge, -2 fC (own row) | 0 edges | 0 | 0 | 1 | extracted channel | not met, pending |
 | hole charge, -10 fC (own row) | 0 edges | 1 | 1 | 1 | extracted channel | not met, pending |
+
+The return figures are measured with the threshold out of reach, where the discriminator does not fire; at the working threshold its kick deepens the undershoot after the return, and at slow the output then settles within 5 mV later than the figure given.
 
 These rows are not met and are listed in `signoff/pending`:
 
@@ -205,7 +207,7 @@ Made by `make datasheet`: `model.edge_time` for each charge, from the model's pa
 
 ## Baseline after a hit
 
-Once the Krummenacher network has returned the charge of a hit, the output dips below its baseline, because the leakage loop's integrating node has moved and takes time to come back. After a 10 fC hit on the extracted channel at typical, the output goes down to 8.5 mV below its baseline and stays more than 1 mV low for 8.5 µs (8.3 µs at slow and 8.5 µs at fast). At the bottom of the dip a second hit needs about 575 e- more to reach the threshold. After 1 and 2 fC at typical the dip is 3.3 and 3.5 mV deep and lasts 0.11 and 2.57 µs. The model puts the dip after 10 fC at 9.2 mV for 8.7 µs at typical.
+Once the Krummenacher network has returned the charge of a hit, the output dips below its baseline, because the leakage loop's integrating node has moved and takes time to come back. After a 10 fC hit on the extracted channel at typical, the output goes down to 8.5 mV below its baseline and stays more than 1 mV low for 8.5 µs (8.3 µs at slow and 8.5 µs at fast). At the bottom of the dip a second hit needs about 575 e- more to reach the threshold. After 1 and 2 fC at typical the dip is 3.3 and 3.5 mV deep and lasts 0.11 and 2.57 µs. The model puts the dip after 10 fC at 9.2 mV for 8.7 µs at typical. The transistor figures of this section are taken with the threshold out of reach, where the discriminator does not fire; in use the discriminator's kick makes the dip after a small hit somewhat deeper.
 
 | Figure | Source | Typical | Slow | Fast |
 |---|---|---|---|---|
